@@ -1,0 +1,40 @@
+# ==============================================================================
+# Makefile : drumlin-pipe benches, tests and sign-off
+# ==============================================================================
+CORNER ?= tt
+CONFIG := signoff/drumlin.toml
+SIM    := signoff sim $(CONFIG)
+BENCHES := converter settling stability noise startup comparator trim
+
+.PHONY: all test signoff pending logic $(BENCHES)
+
+all: test
+
+# ------------------------------------------------------------------------------
+# Tests of the project's own measurements, trim procedure and logic
+# ------------------------------------------------------------------------------
+test: logic
+	python3 -m pytest -q tests
+
+logic: | build
+
+	iverilog -g2012 -o build/align.vvp rtl/align.sv
+	yosys -q -p "read_slang rtl/align.sv; synth -top align"
+
+# ------------------------------------------------------------------------------
+# One bench at one corner: make settling CORNER=ss_cold
+# ------------------------------------------------------------------------------
+$(BENCHES):
+	$(SIM) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Sign-off, every bench at every corner
+# ------------------------------------------------------------------------------
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+build:
+	mkdir -p build
