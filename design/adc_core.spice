@@ -12,7 +12,7 @@
 * Clocks, bias and thresholds
 * ------------------------------------------------------------------------------
 xclk     vddd vssd clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb st1 st2 st  clockgen
-xbias    vdda vssa pd trim3 trim2 trim1 trim0 iref mon ibfa ibm34 ibm56 vbncmp vgcm  bias
+xbias    vdda vssa pd trim3 trim2 trim1 trim0 iref mon ibfa ibm34 ibm56 vbncmp  bias
 xladder  vrefp vrefn vssa t06 t07 t08 t09 t10 t11 t12  ref_ladder
 
 * ------------------------------------------------------------------------------
@@ -20,9 +20,9 @@ xladder  vrefp vrefn vssa t06 t07 t08 t09 t10 t11 t12  ref_ladder
 * ------------------------------------------------------------------------------
 x12  vdda vssa vddd vssd inp inn r12p r12n vrefp vrefn vcm t08 t10 ibfa vbncmp pd
 +    p1 p1b p1e p1eb p2 p2b p2e p2eb st1 st2 st dh1 dl1 dh2 dl2  pair12
-x34  vdda vssa vddd vssd r12p r12n r34p r34n vrefp vrefn vcm vgcm t08 t10 ibm34 vbncmp pd
+x34  vdda vssa vddd vssd r12p r12n r34p r34n vrefp vrefn vcm t08 t10 ibm34 vbncmp pd
 +    p1 p1b p1e p1eb p2 p2b p2e p2eb st1 st2 st dh3 dl3 dh4 dl4  pair_miller
-x56  vdda vssa vddd vssd r34p r34n r56p r56n vrefp vrefn vcm vgcm t08 t10 ibm56 vbncmp pd
+x56  vdda vssa vddd vssd r34p r34n r56p r56n vrefp vrefn vcm t08 t10 ibm56 vbncmp pd
 +    p1 p1b p1e p1eb p2 p2b p2e p2eb st1 st2 st dh5 dl5 dh6 dl6  pair_miller
 
 * ------------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 * ==============================================================================
 * pair_miller.spice : stages 3-4 or 5-6 around a shared Miller amplifier
 * ==============================================================================
-.subckt pair_miller vdda vssa vddd vssd inp inn outp outn vrefp vrefn vcm vgcm t08 t10 ib vbn pd
+.subckt pair_miller vdda vssa vddd vssd inp inn outp outn vrefp vrefn vcm t08 t10 ib vbn pd
 + p1 p1b p1e p1eb p2 p2b p2e p2eb st1 st2 st dha dla dhb dlb
 
 * ------------------------------------------------------------------------------
@@ -19,7 +19,7 @@ xmdacb  vdda vssa outp outn vgbp vgbn outp outn vrefp vrefn vcm p2 p2b p1 p1b
 * ------------------------------------------------------------------------------
 * Shared amplifier
 * ------------------------------------------------------------------------------
-xamp  vdda vssa vgap vgan vgbp vgbn outp outn vcm vgcm ib pd p1 p1b p1e p1eb p2 p2b p2e p2eb  miller_amp
+xamp  vdda vssa vgap vgan vgbp vgbn outp outn vcm ib pd p1 p1b p1e p1eb p2 p2b p2e p2eb  miller_amp
 
 * ------------------------------------------------------------------------------
 * Shared comparators and decision latches

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from . import measure
+from . import measure, trim
 from .bench import ROOT, Corner, figure, fail, run_corner, trim_part
 from .spice import Session, SimulationError
 
@@ -40,12 +40,13 @@ FLASH = ["fhi", "fmid", "flo"]
 CODE = [f"code{bit}" for bit in range(7, -1, -1)]
 
 
-def deck_text(corner, vvp):
+def deck_text(corner, vvp=None, code=0):
+    """The bench deck. With vvp it is the record run: trimmed, pd pulse, sine and the logic."""
     vdd = corner.vdd
+    trim_bits = dict(zip((3, 2, 1, 0), trim.bits(code)))
+    amplitude = AMPLITUDE / 2 if vvp else 0.0
+    pd_source = f"pulse({vdd:.4g} 0 {PD_HIGH:.6g} 1n 1n 1 2)" if vvp else "0"
     digits_in = " ".join(DIGITS)
-    bridge_in = " ".join(["clk", "pd"] + [f"dh{i}" for i in range(1, 7)] + [f"dl{i}" for i in range(1, 7)] + FLASH)
-    digital = " ".join(f"b_{name}" for name in bridge_in.split())
-    outputs = " ".join(f"b_{name}" for name in CODE + ["valid"])
     return f"""* drumlin-pipe converter bench at {corner.name}
 {corner.includes()}.include "{ROOT}/design/adc_core.spice"
 
@@ -65,13 +66,13 @@ rcm    vcm_s   vcm  5
 viref  iref_s  0  {vdd}
 iiref  iref_s  iref  10u
 vmon   mon  0  0.9
-vtrim3 t3s 0 0
+vtrim3 t3s 0 {vdd * trim_bits[3]:.4g}
 rtrim3 t3s trim3 1k
-vtrim2 t2s 0 0
+vtrim2 t2s 0 {vdd * trim_bits[2]:.4g}
 rtrim2 t2s trim2 1k
-vtrim1 t1s 0 0
+vtrim1 t1s 0 {vdd * trim_bits[1]:.4g}
 rtrim1 t1s trim1 1k
-vtrim0 t0s 0 0
+vtrim0 t0s 0 {vdd * trim_bits[0]:.4g}
 rtrim0 t0s trim0 1k
 
 * ------------------------------------------------------------------------------
@@ -79,12 +80,12 @@ rtrim0 t0s trim0 1k
 * ------------------------------------------------------------------------------
 vclk  clk_s  0  pulse(0 {vdd} {PERIOD / 4:.6g} 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})
 rclk  clk_s  clk  50
-vpd   pd_s  0  pulse(0 0 0 1n 1n 1 2)
+vpd   pd_s  0  {pd_source}
 rpd   pd_s  pd  1k
-vsinp inp_a  0      sin(0.9 0 {F_IN:.8g} 0 0 0)
+vsinp inp_a  0      sin(0.9 {amplitude:.6g} {F_IN:.8g} 0 0 0)
 vrmpp inp_s  inp_a  pwl(0 0 1 0)
 rinp  inp_s  inp  {SOURCE_OHMS}
-vsinn inn_a  0      sin(0.9 0 {F_IN:.8g} 0 0 0)
+vsinn inn_a  0      sin(0.9 {-amplitude:.6g} {F_IN:.8g} 0 0 0)
 vrmpn inn_s  inn_a  pwl(0 0 1 0)
 rinn  inn_s  inn  {SOURCE_OHMS}
 
@@ -93,13 +94,21 @@ rinn  inn_s  inn  {SOURCE_OHMS}
 * ------------------------------------------------------------------------------
 xcore vdda 0 vddd 0 inp inn vrefp vrefn vcm iref clk pd trim3 trim2 trim1 trim0 mon
 +     {digits_in} fhi fmid flo  adc_core
-abridge [{bridge_in}] [{digital}] tologic
+{logic_text(vdd, vvp) if vvp else ""}.end
+"""
+
+
+def logic_text(vdd, vvp):
+    """Bridges and the alignment logic, last in the deck so that the analog devices keep their draws."""
+    bridge_in = " ".join(["clk", "pd"] + [f"dh{i}" for i in range(1, 7)] + [f"dl{i}" for i in range(1, 7)] + FLASH)
+    digital = " ".join(f"b_{name}" for name in bridge_in.split())
+    outputs = " ".join(f"b_{name}" for name in CODE + ["valid"])
+    return f"""abridge [{bridge_in}] [{digital}] tologic
 .model tologic adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g})
 alogic [{digital}] [{outputs}] align
 .model align d_cosim simulation="ivlng" sim_args=["{vvp}"]
 aout [{outputs}] [{" ".join(CODE + ["valid"])}] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g})
-.end
 """
 
 
@@ -139,7 +148,6 @@ def aperture_run(session, vdd):
     points.append((cycles * PERIOD, 0.0))
     session.command(f"alter @vrmpp[pwl] = {pwl([(t, v / 2) for t, v in points])}")
     session.command(f"alter @vrmpn[pwl] = {pwl([(t, -v / 2) for t, v in points])}")
-    session.command("alter @vpd[pulse] = [ 0 0 0 1n 1n 1 2 ]")
     session.command("save time v(clk) v(vdda) v(xcore.p1e) v(xcore.p2) v(xcore.r12p) v(xcore.r12n) v(dh1) v(dl1) v(vrefp) v(vrefn)")
     session.command(f"tran 0.1n {cycles * PERIOD:.6g}")
 
@@ -173,17 +181,22 @@ def aperture_run(session, vdd):
     return float(np.mean(delays)), float(max(delays) - min(delays))
 
 
-def sine_run(session, corner):
-    vdd = corner.vdd
-    session.command(f"alter @vsinp[sin] = [ 0.9 {AMPLITUDE / 2:.6g} {F_IN:.8g} 0 0 0 ]")
-    session.command(f"alter @vsinn[sin] = [ 0.9 {-AMPLITUDE / 2:.6g} {F_IN:.8g} 0 0 0 ]")
-    session.command(f"alter @vpd[pulse] = [ {vdd:.4g} 0 {PD_HIGH:.6g} 1n 1n 1 2 ]")
-    nodes = ["v(clk)", "v(pd)", "v(vdda)", "v(vddd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(iref)", "v(mon)",
-             "v(xcore.p1e)", "v(xcore.st1)", "v(valid)", *(f"v({name})" for name in CODE + FLASH),
-             "vsupa#branch", "vsupd#branch", "vrefps#branch", "vrefns#branch", "vcms#branch", "vmon#branch"]
-    session.command("save time " + " ".join(nodes))
-    session.command(f"tran 0.1n {STOP:.6g}")
-    return {name: session.vector(name) for name in ["time"] + nodes}
+RECORD_NODES = ["time", "v(clk)", "v(pd)", "v(vdda)", "v(vddd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(iref)", "v(mon)",
+                "v(xcore.p1e)", "v(xcore.st1)", "v(valid)", *(f"v({name})" for name in CODE + FLASH),
+                "vsupa#branch", "vsupd#branch", "vrefps#branch", "vrefns#branch", "vcms#branch", "vmon#branch"]
+
+
+def sine_run(corner, vvp, code):
+    """The record, in a process of its own: Icarus under d_cosim runs once per process."""
+    deck = corner.folder / "record.spice"
+    deck.write_text(deck_text(corner, vvp, code))
+    out = corner.folder / "record.npz"
+    done = subprocess.run([sys.executable, "-m", "model.spice", str(deck), str(out), f"tran 0.1n {STOP:.6g}", *RECORD_NODES],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        fail(f"record run: {done.stderr.strip()[-400:]}")
+    with np.load(out) as data:
+        return {name: data[name] for name in RECORD_NODES}
 
 
 # ------------------------------------------------------------------------------
@@ -245,8 +258,8 @@ def power(data, start, stop):
 def main():
     corner = Corner.from_environment()
     vvp = compile_logic(corner.folder)
-    deck = corner.folder / "converter.spice"
-    deck.write_text(deck_text(corner, vvp))
+    deck = corner.folder / "trim_aperture.spice"
+    deck.write_text(deck_text(corner))
 
     session = Session()
     try:
@@ -259,11 +272,19 @@ def main():
         figure("aperture_ns", aperture * 1e9)
         figure("aperture_spread_ns", spread * 1e9)
 
-        start_cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime
-        data = sine_run(session, corner)
-        figure("record_cpu_s", resource.getrusage(resource.RUSAGE_SELF).ru_utime - start_cpu)
+        session.set_temperature(corner.temp)
+        session.command("op")
+        monitor = -session.value("vmon#branch")
     except SimulationError as error:
         fail(str(error))
+
+    data = sine_run(corner, vvp, code)
+    figure("record_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+    # The record runs in its own process on the same netlist and seed; its monitor current, once
+    # the bias has settled, shows that it holds the part that was trimmed.
+    settled = data["time"] > PD_HIGH + 6e-6
+    figure("trim_hold_pct", 100 * abs(np.mean(-data["vmon#branch"][settled]) / monitor - 1))
 
     codes, instants, failures, rise_cycles, flash_codes = read_record(data, corner.vdd, aperture)
     if failures:

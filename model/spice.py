@@ -36,7 +36,7 @@ class SimulationError(RuntimeError):
 # Lines of ngspice's output that void a run.
 _FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|unable to open|undefined parameter|too (few|many) parameters|"
-                    r"could not find a valid modelname|is not a valid .* line", re.I)
+                    r"could not find a valid modelname|is not a valid .* line|can not be reused", re.I)
 
 
 class Session:
@@ -107,3 +107,26 @@ class Session:
 
     def destroy(self):
         self.command("destroy all")
+
+
+# ------------------------------------------------------------------------------
+# One transient in a process of its own
+# ------------------------------------------------------------------------------
+def main(argv=None):
+    """python3 -m model.spice DECK OUT.npz "tran ..." VECTOR ...: run one analysis, keep the vectors."""
+    import sys
+
+    deck, out, analysis, *names = argv or sys.argv[1:]
+    session = Session()
+    try:
+        session.load(deck)
+        session.command("save " + " ".join(names))
+        session.command(analysis)
+        np.savez(out, **{name: session.vector(name) for name in names})
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    main()
