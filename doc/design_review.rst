@@ -1,0 +1,163 @@
+.. ==============================================================================
+.. design_review.rst : review findings, their fixes and covering runs
+.. ==============================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan was reviewed before any design work by reviewers who had the specification and the plan
+and no part in either. They worked concrete cases by hand, and no circuit was simulated at that
+stage. Two cases from a second reading of the plan are entered as R11 and R12. The table below
+gives each failing case, its severity, the fix taken in the design and the bench, figure or test
+that covers it. Where a covering figure is not met yet, its row stands in signoff/pending with the
+best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An untrimmed spread of 0.65 to 1.5 of target needs about 18 geometric codes. A linear
+       4-bit mirror then leaves 4.75% of rounding, and mirror mismatch adds about 3%.
+     - high
+     - Constant-gm core near weak inversion, so the current goes nearly as 1/R. Weights set
+       from the measured spread, rounding at most 1.5%, mirrors at 1% sigma. The procedure
+       refuses a non-monotonic or near-zero table.
+     - trim bench (untrimmed_ratio, step_pct, bias_error_pct at every corner and supply, and
+       16 mismatch samples); tests/test_trim.py
+   * - R2
+     - Stage-1 settling did not close. After 5 ns of decision only 75 ns remain, the load is
+       1.45 pF (tt) to 1.6 pF (ss_cold), a 55 degree loop needs about 90 ns for 0.1%, and
+       60 uA per side slews too slowly for the 1.6 V step left by stage 2.
+     - high
+     - Front amplifier designed for 60 to 70 degrees, 25 MHz of crossover (22.5 MHz worst) and
+       100 uA per side in the output stage at ss_cold. 55 degrees stays the row.
+     - settling bench (settle_ns with the worst previous output, the real decision latch and
+       DAC drivers, and the code below the picked trim); stability bench with the same load
+   * - R3
+     - 70 dB of gain leaves 0.07% of static error, most of the 0.1% band, and falls at 105 C.
+     - medium
+     - At least 80 dB at every corner. Settling is counted against the ideal residue
+       2 v_s - D Vref.
+     - settling bench static_error_mv; stability bench gain_stage1_db at ff_hot
+   * - R4
+     - Block benches fed the 27 C bias current at every temperature, so ss_cold settling read
+       optimistic.
+     - medium
+     - Every bench that holds the bias block trims it at 27 C and 1.8 V in its own session and
+       then runs at the corner's temperature and supply.
+     - trim bench unit_cold_ua, unit_room_ua and unit_hot_ua; settling and stability benches
+   * - R5
+     - Auto-zero through preamplifier A makes the sampled charge lag the input by about
+       1.7 ns, 1.24 LSB at 1 MHz and -1 dBFS.
+     - high
+     - The stage-1 sampling instant is the p1e edge less an aperture delay measured at the same
+       corner by a separate two-slope ramp run.
+     - converter bench aperture_ns and aperture_spread_ns
+   * - R6
+     - A differential-difference preamplifier driven by the 0.4 V flash threshold on one pair
+       saturates, so the outer flash decisions rest on offset.
+     - medium
+     - Each input pair compares one input with its own tap, low-threshold pairs at the 0.7 V
+       tap, trip points within 0.1 V (flash) and 0.15 V (stages).
+     - comparator bench trip_error_stage_mv, trip_error_flash_mv and decision_ns at every
+       corner
+   * - R7
+     - In auto-zero the preamplifier's input common mode equals the output device's gate
+       voltage, and an NMOS input pair's tail leaves saturation at ss_cold.
+     - medium
+     - The output device's gate voltage less the input pair's gate-source voltage exceeds the
+       tail's saturation voltage by 50 mV at 1.71 V and -40 C.
+     - settling bench sat_margin_amplify_mv and sat_margin_autozero_mv at every corner
+   * - R8
+     - The flash code had no latch, so it returned to reset before the logic captured it.
+     - medium
+     - A seventh decision latch holds the flash code from the end of p1.
+     - comparator bench (flash latch); converter bench with samples giving f = 0 and f = 3
+   * - R9
+     - With pd low while the supplies ramp the wake-up counter starts unknown, and valid could
+       rise before the bias has started.
+     - medium
+     - pd stays high while the supplies ramp and for two cycles after.
+     - startup bench (ramp with pd high, then release); converter bench fails on any unknown
+       code or valid
+   * - R10
+     - The record needs about 20.6 us and its CPU time was never measured.
+     - medium
+     - Record until 64 valid codes and fail on early valid, fewer codes or unknowns, within
+       12 minutes of one core a run.
+     - tests/test_converter_record.py; converter bench record_cpu_s
+   * - R11
+     - A part trimmed once keeps its code from 1.71 to 1.89 V, but the benches trimmed again at
+       the run's supply. A part whose current moves 6% at 1.89 V would pass with 1.5% of
+       rounding and ship 6% off.
+     - high
+     - Trim at 27 C and 1.8 V only, and keep that code in every bench while supply and
+       temperature move. Core and monitor mirror cascoded for 1% over supply.
+     - trim bench bias_error_pct at 1.71, 1.8 and 1.89 V with the one code; every bench that
+       holds the bias block (model/bench.py trim_part and run_corner)
+   * - R12
+     - Low R and slow transistors both raise a constant-gm current, so a range measured only at
+       ss with high R and ff with low R misses the crossed corners (1.22 of target at ss with
+       low R), and 1 mV of core mismatch adds 2%.
+     - high
+     - The untrimmed spread is measured at tt and at the four crossings, with three sigma of
+       core mismatch, before the weights are set.
+     - runs/bias_spread.md (tb/spread.py); signoff/crossings.toml rows at ss with low R and
+       ff with high R
+   * - R13
+     - The amplifiers' tail and output-stage sources have no headroom for a cascode, and an
+       uncascoded source 0.5 V away from its reference adds about 2% that no budget held.
+     - high
+     - Cascodes stay inside the bias block. Each amplifier's local reference has its drain
+       near that of its sources, which are sized for 1% sigma. bias_error_pct is measured at
+       the amplifiers' own sources.
+     - trim bench holding the amplifiers in their operating point, every corner and 16 samples
+   * - R14
+     - A binary mirror's relative step is largest at its lowest gain, so 1.5% of rounding
+       allows a spread of at most 1.45, and a core in moderate inversion reaches 1.58.
+     - medium
+     - Core near an inversion coefficient of 0.1, core and monitor mirror at 2% for three
+       sigma, largest step at most 3%.
+     - trim bench untrimmed_ratio and step_pct at every corner
+   * - R15
+     - The procedure failed only on a non-monotonic or near-zero table, so a part reading 0.77
+       of target got code 15 and shipped at 0.90.
+     - medium
+     - The procedure also fails when the nearest reading lies more than half a step from the
+       target.
+     - tests/test_trim.py (tables wholly below and wholly above the target fail)
+   * - R16
+     - Trim readings taken with pd high, or in the core's zero-current state, read zero.
+     - medium
+     - The trim holds pd low, and the start-up acts in DC.
+     - startup bench trims with pd low before its ramp; the picker refuses a near-zero reading
+   * - R17
+     - At ss and -40 C pfet_01v8 has about 1.1 V of threshold, so common device choices for the
+       preamplifier do not fit under 1.71 V.
+     - high
+     - Folded-cascode preamplifiers with pfet_01v8_lvt input pairs and an NMOS common-source
+       output stage.
+     - settling bench saturation margins at ss_cold and ff_hot
+   * - R18
+     - No plain switch conducts well at 0.9 V at ss, 1.71 V and -40 C (44 kohm for the landed
+       transmission gate), so the input switch's tracking delay moves with the input and the
+       vcm switch costs the stage-1 loop its phase margin.
+     - high
+     - Bootstrapped nfet_01v8 switches at the stage-1 input, lvt transmission gates elsewhere
+       sized at ss_cold, bootstrapped where their resistance costs settling or margin.
+     - switches bench on-resistance rows at every corner; converter bench aperture_spread_ns
+   * - R19
+     - A preamplifier pair at a gm/Id of 16 leaves its tail only 0.03 V over saturation at
+       ss_cold.
+     - low
+     - Input pair at a gm/Id of 18 or more, or a tail at 13 or more with a larger gate.
+     - settling bench sat_margin_autozero_mv at ss_cold
