@@ -1,0 +1,165 @@
+* ==============================================================================
+* front_amp.spice : two auto-zeroed preamplifiers sharing one output stage
+* ==============================================================================
+.subckt front_amp vdda vssa vgap vgan vgbp vgbn outp outn vcm ib pd p1 p1b p1e p1eb p2 p2b p2e p2eb
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+xmenp    enable     pd      vdda  vdda  sky130_fd_pr__pfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmenn    enable     pd      vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmoffib  ib         enable  vdda  vdda  sky130_fd_pr__pfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmoffld  load_gate  enable  vdda  vdda  sky130_fd_pr__pfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmoffrp  replica    pd      vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmoffcn  cascode_n  pd      vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmoffca  control_a  pd      vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmoffcb  control_b  pd      vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmoffgp  gate_p     pd      vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmoffgn  gate_n     pd      vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------------------
+* Reference and replica
+* ------------------------------------------------------------------------------
+xmref    reference       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=20    l=1    nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16  $ one unit, 10 uA
+xmrefc   ib              replica         reference    reference    sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.5  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32  $ drain sits where the tails sit
+xmrsrc   replica_top     ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=40    l=1    nf=2  ad=11.6    as=11.6    pd=41.16  ps=41.16
+xmrsft   replica         replica         replica_top  replica_top  sky130_fd_pr__pfet_01v8_lvt  w=80    l=0.5  nf=8  ad=23.2    as=23.2    pd=84.64  ps=84.64
+xmrep    replica         replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58  ps=10.58  $ 1:6 copy of the output device
+xmcnsrc  cascode_n       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=10    l=1    nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
+xmcnd    cascode_n       cascode_n       vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=2    nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58
+xmlrn    load_reference  replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=1.25  l=1    nf=1  ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+xmlrd    load_reference  load_reference  vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=3     l=1    nf=1  ad=0.87    as=0.87    pd=6.58   ps=6.58
+
+* ------------------------------------------------------------------------------
+* Preamplifier A
+* ------------------------------------------------------------------------------
+xmatail  tail_a   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=1    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xradg1   tail_a   source_a1  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=3                                                      $ degeneration: slew into Cc keeps up with the crossover
+xradg2   tail_a   source_a2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=3
+xmain1   fold_a1  vgap       source_a1  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xmain2   fold_a2  vgan       source_a2  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xmask1   fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=8  ad=2.32  as=2.32  pd=12.64  ps=12.64
+xmask2   fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=8  ad=2.32  as=2.32  pd=12.64  ps=12.64
+xmanc1   out_an   cascode_n  fold_a1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmanc2   out_ap   cascode_n  fold_a2    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmapc1   out_an   replica    load_a1    load_a1                    sky130_fd_pr__pfet_01v8_lvt  w=20  l=0.5  nf=2  ad=5.8   as=5.8   pd=21.16  ps=21.16
+xmapc2   out_ap   replica    load_a2    load_a2                    sky130_fd_pr__pfet_01v8_lvt  w=20  l=0.5  nf=2  ad=5.8   as=5.8   pd=21.16  ps=21.16
+xmald1   load_a1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
+xmald2   load_a2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
+
+* output common mode against the replica
+xmacs1  common_a1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
+xmacs2  common_a2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
+xmacm1  dump_a     out_ap     common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmacm2  control_a  replica    common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmacm3  dump_a     out_an     common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmacm4  control_a  replica    common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmacmx  dump_a     dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.12  l=1  nf=1  ad=0.3248  as=0.3248  pd=2.82   ps=2.82
+xmacmc  control_a  cascode_n  mirror_a   vssa       sky130_fd_pr__nfet_01v8_lvt  w=2     l=1  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ drain at the fold node voltage
+xmacmd  mirror_a   control_a  vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.12  l=1  nf=1  ad=0.3248  as=0.3248  pd=2.82   ps=2.82
+
+* auto-zero, open from the early phase
+xmazn1  vgap  p1e   out_an  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmazp1  vgap  p1eb  out_an  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmazn2  vgan  p1e   out_ap  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmazp2  vgan  p1eb  out_ap  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ------------------------------------------------------------------------------
+* Preamplifier B
+* ------------------------------------------------------------------------------
+xmbtail  tail_b   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=1    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xrbdg1   tail_b   source_b1  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=3                                                      $ degeneration: slew into Cc keeps up with the crossover
+xrbdg2   tail_b   source_b2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=3
+xmbin1   fold_b1  vgbp       source_b1  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xmbin2   fold_b2  vgbn       source_b2  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xmbsk1   fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=8  ad=2.32  as=2.32  pd=12.64  ps=12.64
+xmbsk2   fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=8  ad=2.32  as=2.32  pd=12.64  ps=12.64
+xmbnc1   out_bn   cascode_n  fold_b1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmbnc2   out_bp   cascode_n  fold_b2    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmbpc1   out_bn   replica    load_b1    load_b1                    sky130_fd_pr__pfet_01v8_lvt  w=20  l=0.5  nf=2  ad=5.8   as=5.8   pd=21.16  ps=21.16
+xmbpc2   out_bp   replica    load_b2    load_b2                    sky130_fd_pr__pfet_01v8_lvt  w=20  l=0.5  nf=2  ad=5.8   as=5.8   pd=21.16  ps=21.16
+xmbld1   load_b1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
+xmbld2   load_b2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
+
+* output common mode against the replica
+xmbcs1  common_b1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
+xmbcs2  common_b2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
+xmbcm1  dump_b     out_bp     common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmbcm2  control_b  replica    common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmbcm3  dump_b     out_bn     common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmbcm4  control_b  replica    common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
+xmbcmx  dump_b     dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.12  l=1  nf=1  ad=0.3248  as=0.3248  pd=2.82   ps=2.82
+xmbcmc  control_b  cascode_n  mirror_b   vssa       sky130_fd_pr__nfet_01v8_lvt  w=2     l=1  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ drain at the fold node voltage
+xmbcmd  mirror_b   control_b  vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.12  l=1  nf=1  ad=0.3248  as=0.3248  pd=2.82   ps=2.82
+
+* auto-zero, open from the early phase
+xmbzn1  vgbp  p2e   out_bn  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbzp1  vgbp  p2eb  out_bn  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmbzn2  vgbn  p2e   out_bp  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbzp2  vgbn  p2eb  out_bp  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ------------------------------------------------------------------------------
+* Preamplifier selection
+* ------------------------------------------------------------------------------
+xms1np  gate_p  p2   out_ap  vssa  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
+xms1pp  gate_p  p2b  out_ap  vdda  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xms1nn  gate_n  p2   out_an  vssa  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
+xms1pn  gate_n  p2b  out_an  vdda  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xms2np  gate_p  p1   out_bp  vssa  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
+xms2pp  gate_p  p1b  out_bp  vdda  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+xms2nn  gate_n  p1   out_bn  vssa  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
+xms2pn  gate_n  p1b  out_bn  vdda  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+xmonp  outp    gate_p     vssa                        vssa                       sky130_fd_pr__nfet_01v8_lvt  w=25  l=1  nf=5  ad=7.25   as=7.25   pd=27.9   ps=27.9
+xmonn  outn    gate_n     vssa                        vssa                       sky130_fd_pr__nfet_01v8_lvt  w=25  l=1  nf=5  ad=7.25   as=7.25   pd=27.9   ps=27.9
+xmopp  outp    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=72  l=1  nf=8  ad=20.88  as=20.88  pd=76.64  ps=76.64
+xmopn  outn    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=72  l=1  nf=8  ad=20.88  as=20.88  pd=76.64  ps=76.64
+xrzp   outp    zero_p     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=4
+xrzn   outn    zero_n     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=4
+xccp   zero_p  gate_p     sky130_fd_pr__cap_mim_m3_1  w=11                       l=11
+xccn   zero_n  gate_n     sky130_fd_pr__cap_mim_m3_1  w=11                       l=11
+
+* ------------------------------------------------------------------------------
+* Switched-capacitor common-mode feedback
+* ------------------------------------------------------------------------------
+xcmp  outp  load_gate  sky130_fd_pr__cap_mim_m3_1  w=8.6  l=8.6
+xcmn  outn  load_gate  sky130_fd_pr__cap_mim_m3_1  w=8.6  l=8.6
+
+* refresh capacitors, set 1
+xcsp1   sense_p1  drive_1  sky130_fd_pr__cap_mim_m3_1  w=5   l=5
+xcsn1   sense_n1  drive_1  sky130_fd_pr__cap_mim_m3_1  w=5   l=5
+xmrnp1  sense_p1  p1       vcm                         vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmrpp1  sense_p1  p1b      vcm                         vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmrnn1  sense_n1  p1       vcm                         vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmrpn1  sense_n1  p1b      vcm                         vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmtnp1  sense_p1  p2       outp                        vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmtpp1  sense_p1  p2b      outp                        vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmtnn1  sense_n1  p2       outn                        vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmtpn1  sense_n1  p2b      outn                        vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmrd1   drive_1   p1b      load_reference              vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmtd1   drive_1   p2b      load_gate                   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* refresh capacitors, set 2
+xcsp2   sense_p2  drive_2  sky130_fd_pr__cap_mim_m3_1  w=5   l=5
+xcsn2   sense_n2  drive_2  sky130_fd_pr__cap_mim_m3_1  w=5   l=5
+xmrnp2  sense_p2  p2       vcm                         vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmrpp2  sense_p2  p2b      vcm                         vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmrnn2  sense_n2  p2       vcm                         vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmrpn2  sense_n2  p2b      vcm                         vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmtnp2  sense_p2  p1       outp                        vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmtpp2  sense_p2  p1b      outp                        vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmtnn2  sense_n2  p1       outn                        vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmtpn2  sense_n2  p1b      outn                        vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmrd2   drive_2   p2b      load_reference              vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmtd2   drive_2   p1b      load_gate                   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cwgp  gate_p  vssa  10f  $ both preamplifiers reach the output stage
+cwgn  gate_n  vssa  10f
+
+.ends front_amp

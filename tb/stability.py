@@ -1,0 +1,304 @@
+# ==============================================================================
+# stability.py : loop gains of the shared amplifiers in every configuration
+# ==============================================================================
+"""Phase margins, crossovers and open-loop gains of the front amplifier's loops."""
+
+import resource
+import sys
+
+import numpy as np
+
+from model.bench import Corner, fail, figure
+from model.spice import Session, SimulationError
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+SWEEP     = "dec 20 10 10g"
+BUDGET_UA = 450.0
+KILL_F    = 1.0        # F, freezes the controlling node of a common-mode loop
+
+# Stand-in for the bias block's unit outputs, scaled as a constant-gm bias with temperature.
+UNIT   = 10e-6
+TEMPCO = 0.0045
+
+
+# ------------------------------------------------------------------------------
+# Deck of the front amplifier
+# ------------------------------------------------------------------------------
+def front_netlist(vdd):
+    return f"""* ------------------------------------------------------------------------------
+* Front amplifier with stages 1 and 2, stage 3 sampling
+* ------------------------------------------------------------------------------
+vamp    vdda_amp  0  {vdd}
+vinp    inp_s     0  0.9
+vinn    inn_s     0  0.9
+rinp    inp_s     inp  50
+rinn    inn_s     inn  50
+vgcm    vg3_s     0  0.9
+
+vp1     p1    0  0
+vp1b    p1b   0  {vdd}
+vp1e    p1e   0  0
+vp1eb   p1eb  0  {vdd}
+vp2     p2    0  {vdd}
+vp2b    p2b   0  0
+vp2e    p2e   0  {vdd}
+vp2eb   p2eb  0  0
+vcopya  copy_a    0  0
+vcopyab copy_ab   0  {vdd}
+vcopyb  copy_b    0  0
+vcopybb copy_bb   0  {vdd}
+
+xamp    vdda_amp 0 vg1p vg1n vg2p vg2n outp outn vcm ibfa pd p1 p1b p1e p1eb p2 p2b p2e p2eb  front_amp
+xmdac1  vdda 0 inp  inn  vg1p vg1n fb1p fb1n vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wc=15.7
+xmdac2  vdda 0 outp outn vg2p vg2n fb2p fb2n vrefp vrefn vcm p2 p2b p1 p1b 0 vdda p1 p1b 0 vdda  mdac  wc=15.7
+xmdac3  vdda 0 outp outn vg3p vg3n vcm  vcm  vrefp vrefn vcm p1 p1b p2 p2b 0 vdda 0 vdda 0 vdda  mdac  wc=9.9
+xm3p    vg3p  p1e  vg3_s  0  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm3n    vg3n  p1e  vg3_s  0  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+cwp     outp  0  80f
+cwn     outn  0  80f
+
+* residue loop breaks, series voltage and shunt current
+vi1p  fb1p  outp  dc 0  ac 0
+vi1n  fb1n  outn  dc 0  ac 0
+ii1p  0     fb1p  dc 0  ac 0
+ii1n  0     fb1n  dc 0  ac 0
+vi2p  fb2p  outp  dc 0  ac 0
+vi2n  fb2n  outn  dc 0  ac 0
+ii2p  0     fb2p  dc 0  ac 0
+ii2n  0     fb2n  dc 0  ac 0
+
+* Auto-zero loops run through outside copies of the auto-zero switches, held on while the
+* block's own switches are held open, because the loop has no wire outside the block.
+xzan1  vg1p  copy_a    zero_an  0     sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xzap1  vg1p  copy_ab   zero_an  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xzan2  vg1n  copy_a    zero_ap  0     sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xzap2  vg1n  copy_ab   zero_ap  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xzbn1  vg2p  copy_b    zero_bn  0     sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xzbp1  vg2p  copy_bb   zero_bn  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xzbn2  vg2n  copy_b    zero_bp  0     sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xzbp2  vg2n  copy_bb   zero_bp  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+vzan  zero_an  xamp.out_an  dc 0  ac 0
+vzap  zero_ap  xamp.out_ap  dc 0  ac 0
+vzbn  zero_bn  xamp.out_bn  dc 0  ac 0
+vzbp  zero_bp  xamp.out_bp  dc 0  ac 0
+izan  0  zero_an  dc 0  ac 0
+izap  0  zero_ap  dc 0  ac 0
+izbn  0  zero_bn  dc 0  ac 0
+izbp  0  zero_bp  dc 0  ac 0
+
+* common-mode injection, and the capacitors that freeze each loop's controlling node
+icop  0  outp         dc 0  ac 0
+icon  0  outn         dc 0  ac 0
+icap  0  xamp.out_ap  dc 0  ac 0
+ican  0  xamp.out_an  dc 0  ac 0
+icbp  0  xamp.out_bp  dc 0  ac 0
+icbn  0  xamp.out_bn  dc 0  ac 0
+cklg  xamp.load_gate  0  1e-18
+ckla  xamp.control_a  0  1e-18
+cklb  xamp.control_b  0  1e-18
+
+* DC paths where the switched loops hold a node (open above a few hertz)
+lh1p  vg1p  xamp.out_an  1e12
+lh1n  vg1n  xamp.out_ap  1e12
+lh2p  vg2p  xamp.out_bn  1e12
+lh2n  vg2n  xamp.out_bp  1e12
+llg   xamp.load_gate  hold_lg  1e12
+blg   hold_lg  0  v = v(xamp.load_reference) + 0.5 * (v(outp) + v(outn)) - v(vcm)
+"""
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+def complex_vector(session, expression):
+    session.command(f"let loop_re = real({expression})")
+    session.command(f"let loop_im = imag({expression})")
+    return session.vector("loop_re") + 1j * session.vector("loop_im")
+
+
+def set_ac(session, pairs, magnitude):
+    """Drive a pair of sources differentially (opposite) or in common (same phase)."""
+    for source, phase in pairs:
+        session.command(f"alter @{source}[acmag] = {magnitude:g}")
+        session.command(f"alter @{source}[acphase] = {phase:g}")
+
+
+def run_ac(session, pairs, expressions):
+    set_ac(session, pairs, 0.5)
+    session.command(f"ac {SWEEP}")
+    values = [complex_vector(session, expression) for expression in expressions]
+    frequency = complex_vector(session, "frequency").real
+    set_ac(session, pairs, 0.0)
+    return frequency, values
+
+
+def margin(frequency, loop):
+    """Phase margin and crossover: the angle between the loop gain and -1 at its last unity crossing.
+
+    A common-mode loop whose frozen reference has a positive path of its own (the input pair's
+    tail conductance through the top plates) sits at -180 degrees in its band, and a capacitive
+    CMFB falls off below a few kilohertz, so the phase is anchored where the loop gain peaks.
+    """
+    magnitude = np.abs(loop)
+    peak = int(np.argmax(magnitude))
+    start = 0.0 if loop.real[peak] > 0 else -180.0
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360.0 * np.round((phase[peak] - start) / 360.0)
+    above = np.nonzero(magnitude >= 1)[0]
+    if above.size == 0 or above[-1] == magnitude.size - 1:
+        return float("nan"), float("nan")
+    i = above[-1]
+    fraction = np.log(magnitude[i]) / (np.log(magnitude[i]) - np.log(magnitude[i + 1]))
+    crossing = np.exp(np.log(frequency[i]) + fraction * (np.log(frequency[i + 1]) - np.log(frequency[i])))
+    phase_at = phase[i] + fraction * (phase[i + 1] - phase[i])
+    return 180.0 + phase_at, crossing
+
+
+def tian(session, voltage, current, near, far):
+    """Differential loop gain at a break: voltage sources between far (loop) and near (driver)."""
+    frequency, (v_near, v_far) = run_ac(session, voltage, (f"v({near[0]}) - v({near[1]})", f"v({far[0]}) - v({far[1]})"))
+    loop_voltage = -v_near / v_far
+    _, (returned,) = run_ac(session, current, (f"i({voltage[0][0]}) - i({voltage[1][0]})",))
+    loop_current = returned / (1 - returned)
+    return frequency, (loop_voltage * loop_current - 1) / (loop_voltage + loop_current + 2)
+
+
+def blackman(session, injection, nodes, kill):
+    """Common-mode loop gain from the node impedance with the loop alive and frozen."""
+    expression = f"v({nodes[0]}) + v({nodes[1]})"
+    frequency, (alive,) = run_ac(session, injection, (expression,))
+    session.command(f"alter {kill} = {KILL_F:g}")
+    _, (frozen,) = run_ac(session, injection, (expression,))
+    session.command(f"alter {kill} = 1e-18")
+    return frequency, frozen / alive - 1
+
+
+def phases(session, vdd, amplifying):
+    """Stage 1 amplifies in p2, stage 2 in p1; the idle preamplifier auto-zeroes."""
+    high = {"p1": amplifying == 2, "p2": amplifying == 1}
+    for name, on in high.items():
+        for suffix in ("", "e"):
+            session.command(f"alter v{name}{suffix} dc = {vdd if on else 0:g}")
+            session.command(f"alter v{name}{suffix}b dc = {0 if on else vdd:g}")
+
+
+def front_measure(session, corner):
+    vdd = corner.vdd
+    results, cm = {}, []
+    session.command("op")
+    results["front_amp_ua"] = -session.value("i(vamp)") * 1e6
+
+    for stage, (own, idle) in ((1, ("a", "b")), (2, ("b", "a"))):
+        phases(session, vdd, stage)
+        session.command("op")
+        v, i = f"vi{stage}", f"ii{stage}"
+        frequency, loop = tian(session, ((f"{v}p", 0), (f"{v}n", 180)), ((f"{i}p", 0), (f"{i}n", 180)),
+                               ("outp", "outn"), (f"fb{stage}p", f"fb{stage}n"))
+        results[f"pm_stage{stage}_deg"], crossover = margin(frequency, loop)
+        results[f"ugf_stage{stage}_mhz"] = crossover / 1e6
+        _, (gain,) = run_ac(session, ((f"{v}p", 0), (f"{v}n", 180)),
+                            (f"(v(outp) - v(outn)) / (v(vg{stage}p) - v(vg{stage}n))",))
+        results[f"gain_stage{stage}_db"] = 20 * np.log10(abs(gain[0]))
+
+        for name, injection, nodes, kill in (
+                (f"output_stage{stage}", (("icop", 0), ("icon", 0)), ("outp", "outn"), "cklg"),
+                (f"preamp_{own}_amplify", ((f"ic{own}p", 0), (f"ic{own}n", 0)),
+                 (f"xamp.out_{own}p", f"xamp.out_{own}n"), f"ckl{own}"),
+                (f"preamp_{idle}_autozero", ((f"ic{idle}p", 0), (f"ic{idle}n", 0)),
+                 (f"xamp.out_{idle}p", f"xamp.out_{idle}n"), f"ckl{idle}")):
+            frequency, loop = blackman(session, injection, nodes, kill)
+            pm, crossover = margin(frequency, loop)
+            print(f"common mode {name}: {pm:.1f} deg at {crossover / 1e6:.2f} MHz")
+            cm.append(pm)
+
+    # auto-zero loops: the idle preamplifier's own switches open, the outside copies closed
+    autozero = []
+    for preamp, stage in (("a", 2), ("b", 1)):
+        phases(session, vdd, stage)
+        session.command(f"alter vp{3 - stage}e dc = 0")
+        session.command(f"alter vp{3 - stage}eb dc = {vdd:g}")
+        session.command(f"alter vcopy{preamp} dc = {vdd:g}")
+        session.command(f"alter vcopy{preamp}b dc = 0")
+        session.command("op")
+        frequency, loop = tian(session, ((f"vz{preamp}n", 0), (f"vz{preamp}p", 180)),
+                               ((f"iz{preamp}n", 0), (f"iz{preamp}p", 180)),
+                               (f"xamp.out_{preamp}n", f"xamp.out_{preamp}p"),
+                               (f"zero_{preamp}n", f"zero_{preamp}p"))
+        pm, crossover = margin(frequency, loop)
+        print(f"auto-zero {preamp}: {pm:.1f} deg at {crossover / 1e6:.2f} MHz")
+        session.command(f"alter vcopy{preamp} dc = 0")
+        session.command(f"alter vcopy{preamp}b dc = {vdd:g}")
+        autozero.append((pm, crossover))
+    results["pm_autozero_deg"], crossover = lowest(autozero)
+    results["ugf_autozero_mhz"] = crossover / 1e6
+    results["pm_cm_deg"] = lowest([(pm, 0.0) for pm in cm])[0]
+    return results
+
+
+def lowest(margins):
+    """The lowest (margin, crossover); a loop that gave no margin makes the result nan."""
+    if any(not np.isfinite(pm) for pm, _ in margins):
+        return float("nan"), float("nan")
+    return min(margins)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+PARTS = ((front_netlist, front_measure, ("ibfa",)),)
+
+
+def deck_text(corner):
+    vdd = corner.vdd
+    unit = UNIT * (1 + TEMPCO * (corner.temp - 27.0))
+    sinks = "\n".join(f"i{net:6s} {net}  0  {unit:.6g}" for *_, nets in PARTS for net in nets)
+    parts = "\n".join(netlist(vdd) for netlist, _, _ in PARTS)
+    return f"""* loop gains of the shared amplifiers at {corner.name}
+{corner.includes()}
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+vsup    vdda     0  {vdd}
+vrefps  vrefp_s  0  1.3
+rrefp   vrefp_s  vrefp  5
+vrefns  vrefn_s  0  0.5
+rrefn   vrefn_s  vrefn  5
+vcms    vcm_s    0  0.9
+rcm     vcm_s    vcm  5
+vpd     pd       0  0
+{sinks}
+
+{parts}
+.end
+"""
+
+
+def main():
+    corner = Corner.from_environment()
+    deck = corner.folder / "stability.sp"
+    deck.write_text(deck_text(corner))
+    session = Session()
+    results = {}
+    try:
+        session.load(deck)
+        session.command(f"option temp={corner.temp:g}")
+        for _, measure, _ in PARTS:
+            results.update(measure(session, corner))
+    except SimulationError as error:
+        fail(str(error))
+
+    results["pm_cm_deg"] = lowest([(value, 0.0) for name, value in results.items() if name.startswith("pm_cm")])[0]
+    missing = [name for name, value in results.items() if not np.isfinite(value)]
+    for name, value in results.items():
+        unit = name.rsplit("_", 1)[-1]
+        figure(name, value, f"budget {BUDGET_UA:.0f} uA" if name == "front_amp_ua" else unit)
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu {usage.ru_utime + usage.ru_stime:.1f} s")
+    if missing:
+        fail("no value for " + ", ".join(missing))
+
+
+if __name__ == "__main__":
+    main()
