@@ -1,9 +1,9 @@
 * ==============================================================================
-* mdac.spice : flip-around 1.5-bit MDAC, bottom-plate switches
+* mdac.spice : flip-around 1.5-bit MDAC with bottom-plate switches
 * ==============================================================================
 .subckt mdac vdda vssa inp inn vgp vgn outp outn vrefp vrefn vcm ps psb pa pab
 + sp spb sz szb sn snb
-+ params: wc=15.7 wn=4 wp=8
++ params: wc=15.7 wn=12 wp=24 wr=8 wb=20 wbc=12
 
 * ------------------------------------------------------------------------------
 * Capacitors, top plate (c0) on the virtual ground
@@ -14,35 +14,45 @@ xcsn  vgn  bsn  sky130_fd_pr__cap_mim_m3_1  w={wc}  l={wc}
 xcfn  vgn  bfn  sky130_fd_pr__cap_mim_m3_1  w={wc}  l={wc}
 
 * ------------------------------------------------------------------------------
-* Sampling, both bottom plates to the input
+* Sampling, both bottom plates to the input while ps
 * ------------------------------------------------------------------------------
-xmsp1  inp  ps   bsp  vssa  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}  $ 1 pF through 50 ohm and 150 ohm: 0.2 ns
-xmsp2  inp  psb  bsp  vdda  sky130_fd_pr__pfet_01v8  w={wp}  l=0.15  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
-xmsp3  inp  ps   bfp  vssa  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
-xmsp4  inp  psb  bfp  vdda  sky130_fd_pr__pfet_01v8  w={wp}  l=0.15  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
-xmsn1  inn  ps   bsn  vssa  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
-xmsn2  inn  psb  bsn  vdda  sky130_fd_pr__pfet_01v8  w={wp}  l=0.15  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
-xmsn3  inn  ps   bfn  vssa  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
-xmsn4  inn  psb  bfn  vdda  sky130_fd_pr__pfet_01v8  w={wp}  l=0.15  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
+* Bootstrapped in every stage: the kit library does not load beside a netlist .if, so one
+* file cannot choose a switch type per stage, and a constant gate drive holds its on-resistance
+* flat over the input at ss_cold where an lvt gate loses it near 0.9 V.
+xbsp  vdda vssa inp bsp ps psb  bootswitch  w={wb}  wc={wbc}
+xbfp  vdda vssa inp bfp ps psb  bootswitch  w={wb}  wc={wbc}
+xbsn  vdda vssa inn bsn ps psb  bootswitch  w={wb}  wc={wbc}
+xbfn  vdda vssa inn bfn ps psb  bootswitch  w={wb}  wc={wbc}
 
 * ------------------------------------------------------------------------------
-* Feedback, Cf bottom plate to the output
+* Feedback, Cf bottom plate to the output while pa
 * ------------------------------------------------------------------------------
-xmfp1  outp  pa   bfp  vssa  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
-xmfp2  outp  pab  bfp  vdda  sky130_fd_pr__pfet_01v8  w={wp}  l=0.15  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
-xmfn1  outn  pa   bfn  vssa  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
-xmfn2  outn  pab  bfn  vdda  sky130_fd_pr__pfet_01v8  w={wp}  l=0.15  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
+xmfp1  outp  pa   bfp  vssa  sky130_fd_pr__nfet_01v8_lvt  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
+xmfp2  outp  pab  bfp  vdda  sky130_fd_pr__pfet_01v8_lvt  w={wp}  l=0.35  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
+xmfn1  outn  pa   bfn  vssa  sky130_fd_pr__nfet_01v8_lvt  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
+xmfn2  outn  pab  bfn  vdda  sky130_fd_pr__pfet_01v8_lvt  w={wp}  l=0.35  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
 
 * ------------------------------------------------------------------------------
 * DAC, Cs bottom plate to vrefp, vcm or vrefn
 * ------------------------------------------------------------------------------
-xmdp1  vrefp  spb  bsp  vdda  sky130_fd_pr__pfet_01v8  w={wp}  l=0.15  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}  $ pmos alone: 1.3 V leaves 1.3 V of drive
-xmdp2  vrefn  sn   bsp  vssa  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
-xmdp3  vcm    sz   bsp  vssa  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
-xmdp4  vcm    szb  bsp  vdda  sky130_fd_pr__pfet_01v8  w={wp}  l=0.15  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
-xmdn1  vrefn  sp   bsn  vssa  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
-xmdn2  vrefp  snb  bsn  vdda  sky130_fd_pr__pfet_01v8  w={wp}  l=0.15  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
-xmdn3  vcm    sz   bsn  vssa  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
-xmdn4  vcm    szb  bsn  vdda  sky130_fd_pr__pfet_01v8  w={wp}  l=0.15  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
+* single devices to the references, lvt for 0.3 V of overdrive at ss_cold
+xmdp1  bsp  spb  vrefp  vdda  sky130_fd_pr__pfet_01v8_lvt  w={2.5*wr}  l=0.35  ad={wr*0.725}  as={wr*0.725}  pd={5*wr+0.58}  ps={5*wr+0.58}
+xmdp2  bsp  sn   vrefn  vssa  sky130_fd_pr__nfet_01v8_lvt  w={wr}      l=0.15  ad={wr*0.29}   as={wr*0.29}   pd={2*wr+0.58}  ps={2*wr+0.58}
+xmdn1  bsn  sp   vrefn  vssa  sky130_fd_pr__nfet_01v8_lvt  w={wr}      l=0.15  ad={wr*0.29}   as={wr*0.29}   pd={2*wr+0.58}  ps={2*wr+0.58}
+xmdn2  bsn  snb  vrefp  vdda  sky130_fd_pr__pfet_01v8_lvt  w={2.5*wr}  l=0.35  ad={wr*0.725}  as={wr*0.725}  pd={5*wr+0.58}  ps={5*wr+0.58}
+
+* midscale
+xmdp3  bsp  sz   vcm    vssa  sky130_fd_pr__nfet_01v8_lvt  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
+xmdp4  bsp  szb  vcm    vdda  sky130_fd_pr__pfet_01v8_lvt  w={wp}  l=0.35  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
+xmdn3  bsn  sz   vcm    vssa  sky130_fd_pr__nfet_01v8_lvt  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
+xmdn4  bsn  szb  vcm    vdda  sky130_fd_pr__pfet_01v8_lvt  w={wp}  l=0.35  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+cwsp  bsp  vssa  {wc*0.4e-15}
+cwfp  bfp  vssa  {wc*0.4e-15}
+cwsn  bsn  vssa  {wc*0.4e-15}
+cwfn  bfn  vssa  {wc*0.4e-15}
 
 .ends mdac

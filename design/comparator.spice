@@ -1,0 +1,79 @@
+* ==============================================================================
+* comparator.spice : two-pair preamplifier, regenerative latch, input select
+* ==============================================================================
+.subckt comparator vdda vssa inap inan inbp inbn thp thn sela selb st vbn pd outp outn
+
+* ------------------------------------------------------------------------------
+* Power-down and select inverters
+* ------------------------------------------------------------------------------
+xmpdn     pdb    pd     vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmpdp     pdb    pd     vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmselan   selab  sela   vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmselap   selab  sela   vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmselbn   selbb  selb   vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmselbp   selbb  selb   vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+
+* ------------------------------------------------------------------------------
+* Input select, lvt gates
+* ------------------------------------------------------------------------------
+xmapn     inp    sela   inap   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmapp     inp    selab  inap   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmann     inn    sela   inan   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmanp     inn    selab  inan   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbpn     inp    selb   inbp   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbpp     inp    selbb  inbp   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbnn     inn    selb   inbn   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbnp     inn    selbb  inbn   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------------------
+* Tail bias, mirrored from the bias block's diode
+* ------------------------------------------------------------------------------
+xmbiason  gatebias  pdb   vbn    vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmbiasoff gatebias  pd    vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmtaila   sourcea   gatebias  vssa  vssa  sky130_fd_pr__nfet_01v8  w=3     l=2     ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 7.5 uA a pair at 10 uA into 4/2
+xmtailb   sourceb   gatebias  vssa  vssa  sky130_fd_pr__nfet_01v8  w=3     l=2     ad=0.87  as=0.87  pd=6.58  ps=6.58
+
+* ------------------------------------------------------------------------------
+* Preamplifier, one pair a tap
+* ------------------------------------------------------------------------------
+xminp     preampn  inp   sourcea  vssa  sky130_fd_pr__nfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ weak inversion, so the source clears the tail at the 0.7 V tap
+xmthp     preampp  thp   sourcea  vssa  sky130_fd_pr__nfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xminn     preampp  inn   sourceb  vssa  sky130_fd_pr__nfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmthn     preampn  thn   sourceb  vssa  sky130_fd_pr__nfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmloadp   preampp  preampp  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=1  l=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmloadn   preampn  preampn  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=1  l=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmcrossp  preampp  preampn  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.7  l=1  ad=0.2  as=0.2  pd=1.98  ps=1.98   $ 0.7 of the diode: gain near 3x, no hysteresis
+xmcrossn  preampn  preampp  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.7  l=1  ad=0.2  as=0.2  pd=1.98  ps=1.98
+
+* ------------------------------------------------------------------------------
+* Regenerative latch, reset while st is low
+* ------------------------------------------------------------------------------
+xmclock   tail     st       vssa     vssa  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmlatchp  drainp   preampp  tail     vssa  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmlatchn  drainn   preampn  tail     vssa  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmcrossnp latchn   latchp   drainp   vssa  sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmcrossnn latchp   latchn   drainn   vssa  sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmcrosspp latchn   latchp   vdda     vdda  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmcrosspn latchp   latchn   vdda     vdda  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmresetp  latchp   st       vdda     vdda  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
+xmresetn  latchn   st       vdda     vdda  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
+xmresetdp drainp   st       vdda     vdda  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
+xmresetdn drainn   st       vdda     vdda  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
+
+* ------------------------------------------------------------------------------
+* Output inverters, both low in reset
+* ------------------------------------------------------------------------------
+xmoutpn   outp     latchn   vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
+xmoutpp   outp     latchn   vdda     vdda  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmoutnn   outn     latchp   vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
+xmoutnp   outn     latchp   vdda     vdda  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+cwinp     inp      vssa  5f
+cwinn     inn      vssa  5f
+cwoutp    outp     vssa  10f
+cwoutn    outn     vssa  10f
+
+.ends comparator
