@@ -14,6 +14,9 @@ def table(first=6e-6, step=STEP):
     return [first + code * step for code in range(16)]
 
 
+# ------------------------------------------------------------------------------
+# Picks
+# ------------------------------------------------------------------------------
 def test_picks_nearest_code():
     readings = table()
     assert trim.pick_code(readings) == round((10e-6 - 6e-6) / STEP)
@@ -38,9 +41,38 @@ def test_tie_takes_lower_code_falling():
     assert trim.pick_code(readings) == 14
 
 
-def test_target_beyond_range_takes_end_code():
-    assert trim.pick_code(table(first=11e-6)) == 0
-    assert trim.pick_code(table(first=2.5e-6, step=0.3e-6)) == 15
+def test_end_codes_within_half_a_step():
+    assert trim.pick_code(table(first=10.25e-6)) == 0      # 0.25 uA above, step 0.6 uA
+    assert trim.pick_code(table(first=5.4e-6, step=0.3e-6)) == 15   # 9.9 uA at the top
+    assert trim.pick_code(table(first=10.25e-6)[::-1]) == 15
+
+
+# ------------------------------------------------------------------------------
+# Parts that cannot be trimmed
+# ------------------------------------------------------------------------------
+def test_target_beyond_range_fails():
+    with pytest.raises(trim.TrimError):
+        trim.pick_code(table(first=11e-6))
+    with pytest.raises(trim.TrimError):
+        trim.pick_code(table(first=2.5e-6, step=0.3e-6))
+
+
+def test_table_wholly_below_target_fails():
+    readings = table(first=4e-6, step=0.3e-6)                # 4.0 to 8.5 uA
+    assert max(readings) < 10e-6
+    with pytest.raises(trim.TrimError):
+        trim.pick_code(readings)
+    with pytest.raises(trim.TrimError):
+        trim.pick_code(readings[::-1])
+
+
+def test_table_wholly_above_target_fails():
+    readings = table(first=10.4e-6, step=0.6e-6)             # nearest is 0.4 uA off, beyond half a step
+    assert min(readings) > 10e-6
+    with pytest.raises(trim.TrimError):
+        trim.pick_code(readings)
+    with pytest.raises(trim.TrimError):
+        trim.pick_code(readings[::-1])
 
 
 @pytest.mark.parametrize("readings", [
@@ -51,10 +83,44 @@ def test_target_beyond_range_takes_end_code():
     table()[:15],                                             # missing code
     table()[:15] + [float("nan")],                            # garbled
     table()[:15] + ["10u"],                                   # not a number
+    table()[:15] + [None],                                    # missing reading
 ])
 def test_refuses_bad_tables(readings):
     with pytest.raises(trim.TrimError):
         trim.pick_code(readings)
+
+
+# ------------------------------------------------------------------------------
+# Step and error figures
+# ------------------------------------------------------------------------------
+def test_largest_step_in_both_orders():
+    readings = table()
+    readings[9:] = [value + 0.3e-6 for value in readings[9:]]   # one 0.9 uA step between codes 8 and 9
+    assert trim.largest_step(readings) == pytest.approx(0.9e-6)
+    assert trim.largest_step(readings[::-1]) == pytest.approx(0.9e-6)
+
+
+def test_largest_step_refuses_a_bad_table():
+    with pytest.raises(trim.TrimError):
+        trim.largest_step(table()[:8] + table()[6:14])
+
+
+def test_worst_error_takes_either_sign_and_order():
+    targets = [10e-6, 10e-6, 20e-6]
+    assert trim.worst_error([10.2e-6, 9.7e-6, 20e-6], targets) == pytest.approx(0.03)
+    assert trim.worst_error([9.7e-6, 10.2e-6, 20e-6], targets) == pytest.approx(0.03)
+    assert trim.worst_error([10e-6, 10e-6, 21e-6], targets) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("currents, targets", [
+    ([], []),
+    ([10e-6], [10e-6, 10e-6]),
+    ([float("nan")], [10e-6]),
+    ([10e-6], [0.0]),
+])
+def test_worst_error_refuses_bad_input(currents, targets):
+    with pytest.raises(trim.TrimError):
+        trim.worst_error(currents, targets)
 
 
 def test_bits_most_significant_first():
