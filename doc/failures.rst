@@ -1,0 +1,56 @@
+.. ==============================================================================
+.. failures.rst : design failures met, with cause and fix
+.. ==============================================================================
+
+Design failures
+===============
+
+Each note gives a failure met during design, its cause and the fix taken, or says that it is
+still open. The bench and corner that showed it are named.
+
+1 Converter bench
+-----------------
+
+1.1 Icarus under d_cosim runs once per process
+   An ngspice session that holds the alignment logic under d_cosim refuses every analysis after
+   its first ("This VVP simulation has already run and can not be reused"), while the trim
+   procedure needs sixteen operating points before the record. The trim and the aperture run are
+   therefore made in one process without the logic, and the record runs in a process of its own
+   with the same seed, so that the analog devices keep their mismatch draws. model/spice.py
+   treats the message as fatal.
+
+1.2 One strobe for two comparators
+   The shared comparators are strobed at the end of p1 for the odd stage and at the end of p2
+   for the even stage, while each decision latch takes one strobe. The clock generator now gives
+   st1, st2 and their union st, which strobes the comparators.
+
+2 Front amplifier
+-----------------
+
+2.1 Preamplifier common mode offset
+   In the settling bench at tt the preamplifier's output common mode sat tens of millivolts from
+   the replica's gate voltage. The cause was DIBL in the 0.35 um common-mode pair, whose two
+   sides run at different drain voltages. The pair is now 1 um long, the dump side has a diode
+   matched to the control side, and the control diode is cascoded.
+
+2.2 Start-up kick from floating CMFB capacitors
+   The first settling runs began with the switched-capacitor CMFB capacitors uncharged, so the
+   output stage started at a rail and the first period was lost. The bench now starts inside p1
+   from an operating point with large DC helpers on the capacitor nodes.
+
+2.3 Helper inductors in a transient
+   Inductors of 1e12 H used to give floating nodes a DC value in the operating point broke the
+   transient that followed (steps collapsed near every edge). The operating point is now taken
+   with the helpers, and the transient runs in a deck without them, or the helpers are
+   resistors whose time constants are far beyond the run.
+
+2.4 Residue short of the band at ss_cold (open)
+   In the settling bench at ss_cold the stage-1 residue stayed about 15 mV from the ideal value
+   at the end of p2. The degenerated preamplifier slews too slowly to recover the charge that the
+   bottom plates kick onto the top plates at the start of sampling. A top-plate reset over the
+   first part of sampling is under trial.
+
+2.5 Input timing in the settling bench
+   A fast input ramp at the sampling edge made the sampled value depend on the aperture delay
+   of several nanoseconds. The bench input now ramps at no more than 6 V/us and holds for 67 ns
+   before the p1e edge.
