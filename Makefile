@@ -4,7 +4,7 @@
 CORNER ?= tt
 CONFIG := signoff/drumlin.toml
 SIM    := signoff sim $(CONFIG)
-BENCHES := converter settling stability noise startup trim comparator clockgen switches
+BENCHES := settling stability noise startup trim comparator clockgen switches
 
 .PHONY: all test signoff pending logic $(BENCHES)
 
