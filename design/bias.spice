@@ -199,7 +199,10 @@ xmoc4    ibm56       vbno        osrc4       vssa  sky130_fd_pr__nfet_01v8      
 * ------------------------------------------------------------------------------
 * Comparator bias diode
 * ------------------------------------------------------------------------------
-xmk      vbncmp      vbncmp      vssa        vssa  sky130_fd_pr__nfet_01v8      w=4      l=2     nf=1   ad=1.16     as=1.16     pd=8.58     ps=8.58
+* The diode sits on iref, so the pin keeps a defined voltage in power-down, and vbncmp
+* follows it through a switch that carries no DC current.
+xmk      iref        iref        vssa        vssa  sky130_fd_pr__nfet_01v8      w=4      l=2     nf=1   ad=1.16     as=1.16     pd=8.58     ps=8.58
+xmkw     vbncmp      pdb         iref        vssa  sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.15  nf=1   ad=0.58     as=0.58     pd=4.58     ps=4.58
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -207,5 +210,6 @@ xmk      vbncmp      vbncmp      vssa        vssa  sky130_fd_pr__nfet_01v8      
 cw1      vbp         vdda        40f
 cw2      vbn         vssa        20f
 cw3      unit        vssa        30f
+cw4      vbncmp      vssa        20f
 
 .ends bias

@@ -14,6 +14,8 @@ from .spice import Session
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_SUPPLY = 1.8    # V, production test supply
 TRIM_TEMP = 27.0     # C
+POWER_DOWN = "vpd"   # every bench drives pd through this source
+FALLBACK = "transient op started"
 
 
 @dataclasses.dataclass
@@ -51,8 +53,10 @@ def trim_part(session, supplies, trims, monitor, print_table=True):
     """Run the production trim at 27 C and 1.8 V: read the monitor at every code and set the picked code.
 
     supplies: names of the supply sources; trims: names of trim3..trim0 sources; monitor: the source
-    that holds the mon pin (the macro sinks its current). Returns (code, readings).
+    that holds the mon pin (the macro sinks its current). The bench's power-down source must be
+    named POWER_DOWN; it is set low here and left low. Returns (code, readings).
     """
+    session.alter(POWER_DOWN, 0.0)
     session.set_temperature(TRIM_TEMP)
     for source in supplies:
         session.alter(source, TRIM_SUPPLY)
@@ -60,7 +64,7 @@ def trim_part(session, supplies, trims, monitor, print_table=True):
     for code in range(trim.CODES):
         for source, bit in zip(trims, trim.bits(code)):
             session.alter(source, TRIM_SUPPLY * bit)
-        session.command("op")
+        operating_point(session)
         readings.append(-session.value(f"{monitor}#branch"))
     if print_table:
         print("trim readings uA: " + " ".join(f"{value * 1e6:.3f}" for value in readings), flush=True)
@@ -68,6 +72,13 @@ def trim_part(session, supplies, trims, monitor, print_table=True):
     for source, bit in zip(trims, trim.bits(code)):
         session.alter(source, TRIM_SUPPLY * bit)
     return code, readings
+
+
+def operating_point(session):
+    """An operating point, or TrimError where ngspice fell back to a transient one."""
+    printed = session.command("op")
+    if any(FALLBACK in line.lower() for line in printed):
+        raise trim.TrimError("the operating point did not converge (transient op)")
 
 
 def run_corner(session, corner, supplies, trims, trim_code):

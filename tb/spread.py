@@ -6,6 +6,7 @@
 import argparse
 import math
 import os
+import re
 import statistics
 import tempfile
 import time
@@ -14,7 +15,7 @@ from pathlib import Path
 from model import trim
 from model.bench import ROOT, TRIM_SUPPLY, TRIM_TEMP
 from model.spice import Session, SimulationError
-from tb.trim import TRIMS, deck_text
+from tb.trim import TRIMS
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined"
 BIAS = ROOT / "design/bias.spice"
@@ -35,9 +36,6 @@ CASES = [
 ]
 CROSSINGS = ["tt", "ss_low_r", "ff_high_r", "ss_high_r", "ff_low_r"]
 
-# Trim mirror weights of design/bias.spice, in units of the least significant cell
-BASE_UNITS = 35
-BIT_UNITS = (8, 4, 2, 1)
 ROUNDING_LIMIT = 0.015
 STEP_LIMIT = 0.03
 
@@ -64,6 +62,38 @@ class Case:
                   f".option seed={max(self.seed, 1)}",
                   f'.include "{BIAS}"']
         return "\n".join(lines) + "\n"
+
+
+def trim_weights(netlist=BIAS):
+    """Cells of the trim mirror's base and of bits 3..0, counted in the bias netlist."""
+    names = re.findall(r"^(xmt\d?)_\d+\s", netlist.read_text(), re.M)
+    base = names.count("xmt")
+    bits = tuple(names.count(f"xmt{bit}") for bit in (3, 2, 1, 0))
+    if not base or bits != tuple(bits[-1] << bit for bit in (3, 2, 1, 0)):
+        raise SystemExit(f"error: trim mirror of {base} + {bits} cells is not binary")
+    return base / bits[-1], tuple(count / bits[-1] for count in bits)
+
+
+def deck_text(case):
+    """The bias block alone, its unit outputs on stand-in reference diodes."""
+    lines = [f"* drumlin-pipe bias spread at {case.name}", case.includes().rstrip(), "",
+             "vsupa   vdda_s   0        1.8",
+             "rsupa   vdda_s   vdda     1",
+             "vsupl   vddl_s   0        1.8",
+             "rsupl   vddl_s   vddl     1",
+             "iiref   vddl     iref     10u",
+             "vmon    mon_s    0        0.9",
+             "rmon    mon_s    mon      1k",
+             "vpd     pd_s     0        0",
+             "rpd     pd_s     pd       1k"]
+    for bit in (3, 2, 1, 0):
+        lines += [f"vtrim{bit}  trim{bit}_s  0  0", f"rtrim{bit}  trim{bit}_s  trim{bit}  1k"]
+    lines += ["xbias   vdda 0 pd trim3 trim2 trim1 trim0 iref mon ibfa ibm34 ibm56 vbncmp  bias"]
+    for pin in ("ibfa", "ibm34", "ibm56"):
+        lines += [f"xd{pin:<6} {pin}  {pin}  vddl  vddl  sky130_fd_pr__pfet_01v8_lvt  "
+                  "w=10  l=1  nf=2  ad=1.45  as=2.9  pd=10.58  ps=21.16"]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
 
 
 def readings(session, folder, case):
@@ -117,6 +147,7 @@ def main():
     high = max(nominal[name] for name in CROSSINGS) * (1 + 3 * sigma)
     spread = high / low
     base_limit = (trim.CODES - 1) / (spread - 1)
+    base_units, bit_units = trim_weights()
     covered, top_at_code0, bottom_at_code15 = weights_cover(process["tt"][0], low, high)
     step = max(trim.largest_step(table) / table[0] for table, _ in process.values())
     core_low, core_high = process["tt_low_r"], process["tt_high_r"]
@@ -145,7 +176,7 @@ def main():
               f"| Whole spread | {spread:.4f} |",
               f"| Current against resistor, exponent | {exponent:.3f} |",
               f"| Largest base for the spread | {base_limit:.1f} units |",
-              f"| Weights in design/bias.spice | {BASE_UNITS} + {', '.join(map(str, BIT_UNITS))} units |",
+              f"| Weights in design/bias.spice | {base_units:g} + {', '.join(f'{bit:g}' for bit in bit_units)} units |",
               f"| Code 0 on the highest part | {top_at_code0 * 1e6:.3f} uA |",
               f"| Code 15 on the lowest part | {bottom_at_code15 * 1e6:.3f} uA |",
               f"| Largest step, relative to code 0 | {100 * step:.2f} % |",
@@ -156,7 +187,7 @@ def main():
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text("\n".join(lines))
     print("\n".join(lines))
-    if not covered or step > STEP_LIMIT or step / 2 > ROUNDING_LIMIT:
+    if not covered or step > STEP_LIMIT or step / 2 > ROUNDING_LIMIT or base_units > base_limit:
         raise SystemExit("error: the trim weights do not cover the measured spread")
 
 

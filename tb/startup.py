@@ -23,6 +23,8 @@ STEP = 5e-9
 EDGE = 1e-9
 BAND = 0.05            # of the final current
 IDLE = (10.5e-6, 11.9e-6)
+RUNNING = (STOP - 1e-6, STOP)
+BUDGET_UA = 80
 
 
 def deck_text(corner):
@@ -84,6 +86,8 @@ def main():
         pins = [(unit, -session.vector("vsupa#branch")), (unit, -session.vector("vmon#branch"))]
         idle = measure.average_power(time, pins, *IDLE)
         figure("pd_current_ua", idle * 1e6, "uA")
+        running = measure.average_power(time, pins[:1], *RUNNING)
+        figure("bias_ua", running * 1e6, f"uA, budget {BUDGET_UA} uA")
     except (SimulationError, trim.TrimError, measure.MeasureError) as error:
         fail(str(error))
 

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from model import trim
+from model import bench, trim
 
 STEP = 0.6e-6
 
@@ -39,6 +39,17 @@ def test_tie_takes_lower_code_falling():
     readings = [value + 0.25e-6 for value in readings]     # codes 14 and 15 sit either side of 10 uA
     assert math.isclose(readings[14], 10.25e-6) and math.isclose(readings[15], 9.75e-6)
     assert trim.pick_code(readings) == 14
+
+
+def test_known_answer_on_an_uneven_table():
+    # Code 7 sits 0.3 uA under the target, with a 0.6 uA step up to code 8 and a 0.1 uA step down
+    # to code 6. Only the step toward the target sets the half-step bound.
+    readings = table()
+    readings[:7] = [value - 0.9e-6 for value in readings[:7]]
+    readings[6] = 9.6e-6
+    readings[7], readings[8] = 9.7e-6, 10.3e-6 + 1e-9
+    assert trim.pick_code(readings) == 7
+    assert trim.pick_code(readings[::-1]) == 8
 
 
 def test_end_codes_within_half_a_step():
@@ -121,6 +132,63 @@ def test_worst_error_takes_either_sign_and_order():
 def test_worst_error_refuses_bad_input(currents, targets):
     with pytest.raises(trim.TrimError):
         trim.worst_error(currents, targets)
+
+
+# ------------------------------------------------------------------------------
+# Trim of a part in a session
+# ------------------------------------------------------------------------------
+class FakeSession:
+    """Stands in for ngspice: the monitor reads a table by code, or zero while pd is high."""
+
+    def __init__(self, readings, pd=1.8, printed=()):
+        self.readings, self.printed = readings, list(printed)
+        self.sources = {"vpd": pd, "vsup": 1.71, "vtrim3": 0, "vtrim2": 0, "vtrim1": 0, "vtrim0": 0}
+        self.log = []
+
+    def set_temperature(self, celsius):
+        self.log.append(("temp", celsius))
+
+    def alter(self, source, value):
+        if source not in self.sources:
+            raise KeyError(source)
+        self.sources[source] = value
+        self.log.append((source, value))
+
+    def command(self, text):
+        assert text == "op"
+        if self.sources["vpd"] != 0 or self.sources["vsup"] != 1.8:
+            self.log.append(("op", "unpowered"))
+        return self.printed
+
+    def value(self, name):
+        assert name == "vmon#branch"
+        if self.sources["vpd"] != 0:
+            return 0.0
+        code = sum(int(self.sources[f"vtrim{bit}"] > 0.9) << bit for bit in (3, 2, 1, 0))
+        return -self.readings[code]
+
+
+def test_trim_part_holds_pd_low_and_sets_the_code():
+    session = FakeSession(table())
+    code, readings = bench.trim_part(session, ["vsup"], ["vtrim3", "vtrim2", "vtrim1", "vtrim0"], "vmon",
+                                     print_table=False)
+    assert code == 7 and readings == table()
+    assert session.log[0] == ("vpd", 0.0)
+    assert ("op", "unpowered") not in session.log
+    assert [session.sources[f"vtrim{bit}"] for bit in (3, 2, 1, 0)] == [0, 1.8, 1.8, 1.8]
+
+
+def test_trim_part_without_a_power_down_source_fails():
+    session = FakeSession(table())
+    del session.sources["vpd"]
+    with pytest.raises(KeyError):
+        bench.trim_part(session, ["vsup"], ["vtrim3", "vtrim2", "vtrim1", "vtrim0"], "vmon", print_table=False)
+
+
+def test_trim_part_refuses_a_transient_operating_point():
+    session = FakeSession(table(), printed=["Note: Transient op started"])
+    with pytest.raises(trim.TrimError):
+        bench.trim_part(session, ["vsup"], ["vtrim3", "vtrim2", "vtrim1", "vtrim0"], "vmon", print_table=False)
 
 
 def test_bits_most_significant_first():

@@ -8,13 +8,13 @@ The table below gives the monitor current at 27 C and 1.8 V for codes 0, 8 and 1
 
 | Case | Code 0 uA | Code 8 uA | Code 15 uA | Code 8 / target |
 |---|---|---|---|---|
-| tt | 8.237 | 10.119 | 11.766 | 1.0119 |
-| ss_low_r | 9.764 | 11.995 | 13.948 | 1.1995 |
-| ff_high_r | 7.172 | 8.806 | 10.235 | 0.8806 |
-| ss_high_r | 7.236 | 8.889 | 10.336 | 0.8889 |
-| ff_low_r | 9.677 | 11.884 | 13.813 | 1.1884 |
-| tt_low_r | 9.717 | 11.938 | 13.880 | 1.1938 |
-| tt_high_r | 7.200 | 8.846 | 10.286 | 0.8846 |
+| tt | 8.283 | 10.175 | 11.831 | 1.0175 |
+| ss_low_r | 9.789 | 12.026 | 13.983 | 1.2026 |
+| ff_high_r | 7.233 | 8.881 | 10.322 | 0.8881 |
+| ss_high_r | 7.258 | 8.916 | 10.368 | 0.8916 |
+| ff_low_r | 9.753 | 11.977 | 13.922 | 1.1977 |
+| tt_low_r | 9.768 | 11.999 | 13.952 | 1.1999 |
+| tt_high_r | 7.242 | 8.897 | 10.345 | 0.8897 |
 
 ## 2 Trim range
 
@@ -22,18 +22,18 @@ Mismatch was drawn in 30 samples at tt. The range below adds three sigma of mism
 
 | Quantity | Value |
 |---|---|
-| Mismatch sigma of the monitor at code 8 | 0.506 % |
-| Lowest untrimmed current, less three sigma | 8.673 uA |
-| Highest untrimmed current, plus three sigma | 12.178 uA |
-| Whole spread | 1.4041 |
-| Current against resistor, exponent | -1.042 |
-| Largest base for the spread | 37.1 units |
+| Mismatch sigma of the monitor at code 8 | 0.417 % |
+| Lowest untrimmed current, less three sigma | 8.770 uA |
+| Highest untrimmed current, plus three sigma | 12.176 uA |
+| Whole spread | 1.3883 |
+| Current against resistor, exponent | -1.041 |
+| Largest base for the spread | 38.6 units |
 | Weights in design/bias.spice | 35 + 8, 4, 2, 1 units |
-| Code 0 on the highest part | 9.913 uA |
-| Code 15 on the lowest part | 10.084 uA |
-| Largest step, relative to code 0 | 2.88 % |
+| Code 0 on the highest part | 9.912 uA |
+| Code 15 on the lowest part | 10.198 uA |
+| Largest step, relative to code 0 | 2.87 % |
 | Largest rounding | 1.44 % |
 
 The end codes reach the target from both ends of the spread.
 
-The run took 168 s of CPU.
+The run took 101 s of CPU.
