@@ -54,3 +54,32 @@ still open. The bench and corner that showed it are named.
    A fast input ramp at the sampling edge made the sampled value depend on the aperture delay
    of several nanoseconds. The bench input now ramps at no more than 6 V/us and holds for 67 ns
    before the p1e edge.
+
+3 Bias and trim
+---------------
+
+3.1 Comparator reference open inside the bias block
+   The iref pin reached no device inside the bias block, so in adc_core the comparator bias
+   diode carried no current, and the block benches had hidden this by tying iref to vbncmp
+   outside. The diode now sits on iref, and vbncmp follows it through a switch that opens and a
+   clamp that holds it low in power-down.
+
+3.2 Trim bench read stand-in diodes
+   The first trim bench read reference diodes placed in the bench, and gave 0.6% of error at
+   tt, while the amplifiers' own sources were 6.5% off. The error from drain voltages and
+   mismatch inside the amplifiers lay outside that measurement. The bench now holds the front
+   amplifier and both Miller amplifiers in their operating point and reads their tail and
+   output-stage sources, which showed the fault in 3.3.
+
+3.3 Front amplifier output-stage sources off target (open)
+   With the one trim code the front amplifier's output stage runs 5% to 8% high at tt and up to
+   15% high at ff_hot and 1.89 V, and up to 50% off in the mismatch run. Its replica sits with
+   its drain at 0.65 V against 0.89 V at the output devices, its local source sits 0.16 V from
+   its reference, and the common-mode pairs and the mirror chain are too small for 1% sigma.
+
+3.4 Trim bench open at DC
+   The amplifying halves and the switched-capacitor common-mode loops have no DC path, so a first
+   operating point left the outputs at the offset times the open-loop gain. Each amplifying half
+   now has large input and feedback resistors in place of the MDAC capacitors, and the CMFB
+   control nodes get helpers at their settled level in the operating point only. The bench
+   fails when an output lies near a rail.
