@@ -33,8 +33,11 @@ xmreplsrc vcm     ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=3   l=3
 * ------------------------------------------------------------------------------
 * Virtual-ground common mode from a replica input device
 * ------------------------------------------------------------------------------
+* The architecture takes this level from the bias block, but the bias block has no pin for
+* it, and a replica of the input device at the pair's own current density tracks the pair's
+* gate-source voltage over process and temperature, so the tail keeps its headroom.
 * The replica source sits on vcm and its drain on vcmin, so the tail drain settles at vcm.
-* xmreplsrc feeds it the current that xmreplsink takes, and vcm sees only their mismatch.
+* xmreplsrc feeds it the current that xmreplsnk takes, and vcm sees only their mismatch.
 xmnbias   nbias   nbias   vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
 xmreplica vcmin   vcmin   vcm     vcm     sky130_fd_pr__pfet_01v8_lvt  w=20  l=1  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ an input device at its own current
 xmreplsnk vcmin   nbias   vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
@@ -69,10 +72,13 @@ xmoutp    outp    xp      vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=17   l=
 xmoutn    outn    xn      vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=17   l=2  ad=4.93  as=4.93  pd=34.58  ps=34.58
 xmcmp     outp    cmfb    vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=8    l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmcmn     outn    cmfb    vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=8    l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xrzp      xp      zp      vssa    sky130_fd_pr__res_high_po  w=1.41  l=20.5   $ about 5 kohm: zero moved into the left half plane
-xrzn      xn      zn      vssa    sky130_fd_pr__res_high_po  w=1.41  l=20.5
+xrzp      xp      zp      vssa    sky130_fd_pr__res_high_po  w=1.41  l=18.5   $ about 4.3 kohm: zero in the left half plane, 61 to 70 degrees over the corners
+xrzn      xn      zn      vssa    sky130_fd_pr__res_high_po  w=1.41  l=18.5
 xccp      zp      outp    sky130_fd_pr__cap_mim_m3_1  w=11.5  l=11.5   $ 0.27 pF: 15 MHz of loop crossover at a feedback factor near 0.4
 xccn      zn      outn    sky130_fd_pr__cap_mim_m3_1  w=11.5  l=11.5
+
+* Stage 6 drives only the flash comparators, so its loop keeps about 9 degrees more
+* margin than stages 3 to 5 (70 to 79). It needs far less accuracy than they do.
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB

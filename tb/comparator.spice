@@ -53,35 +53,48 @@ rpd     pdsrc   pd   1k
 * ------------------------------------------------------------------------------
 * Inputs through 100 ohm
 * ------------------------------------------------------------------------------
-* Each comparator input is its threshold plus a shared ramp (mode 0) or plus its
-* measured trip and a 2 mV square that flips at every strobe of its own (mode 1).
-* 53 mV steps out to 0.19 V, 10 mV steps within 30 mV of the nominal trip
-vramp    ramp    0  pwl(0 {-fine-coarse} {3*period} {-fine} {9*period} {fine} {12*period} {fine+coarse})
-vsquarea squarea 0  pulse(-1 1 150n 1n 1n 199n {2*period})
-vsquareb squareb 0  pulse(-1 1 50n  1n 1n 199n {2*period})
-vmode    mode    0  0
-.param overdrive = 0.002
+* Each comparator input is its threshold plus an offset (center) and one of three
+* drives: the shared coarse ramp, the normalized fine ramp scaled by its own width,
+* or a 2 mV square that flips at every strobe of its own.
+* coarse ramp: 53 mV steps out to 0.19 V, 10 mV steps within 30 mV of the nominal trip
+vramp     ramp     0  pwl(0 {-fine-coarse} {3*period} {-fine} {9*period} {fine} {12*period} {fine+coarse})
+vfine     fineramp 0  pwl(0 -1 {8*period} 1)
+vsquarea  squarea  0  pulse(-1 1 150n 1n 1n 199n {2*period})
+vsquareb  squareb  0  pulse(-1 1 50n  1n 1n 199n {2*period})
+vcoarse   usecoarse  0  1
+vsquare   usesquare  0  0
 
-.subckt drive outp outn mode ramp square trip sign=1 nominal=0 overdrive=0.002
-bdiff  diff  0  v = {nominal} + (1 - v(mode)) * {sign} * v(ramp) + v(mode) * (v(trip) + {overdrive} * v(square))
+.subckt drive outp outn usecoarse ramp fineramp width usesquare square center sign=1 nominal=0 overdrive=0.002
+bdiff  diff  0  v = {nominal} + v(center) + {sign} * (v(usecoarse) * v(ramp) + v(width) * v(fineramp))
++               + v(usesquare) * {overdrive} * v(square)
 bp     srcp  0  v = 0.9 + v(diff) / 2
 bn     srcn  0  v = 0.9 - v(diff) / 2
 rp     srcp  outp  100
 rn     srcn  outn  100
 .ends drive
 
-vtriphigha  triphigha  0  0
-vtriphighb  triphighb  0  0
-vtriplowa   triplowa   0  0
-vtriplowb   triplowb   0  0
-xdrhigha    higha_p    higha_n    mode ramp squarea triphigha  drive  nominal=0.2   sign=1
-xdrhighb    highb_p    highb_n    mode ramp squareb triphighb  drive  nominal=0.2   sign=-1
-xdrlowa     lowa_p     lowa_n     mode ramp squarea triplowa   drive  nominal=-0.2  sign=1
-xdrlowb     lowb_p     lowb_n     mode ramp squareb triplowb   drive  nominal=-0.2  sign=-1
-xdrfhigh    fhigh_p    fhigh_n    mode ramp squarea vtripzero  drive  nominal=0.4   sign=1
-xdrfmiddle  fmiddle_p  fmiddle_n  mode ramp squarea vtripzero  drive  nominal=0     sign=1
-xdrflow     flow_p     flow_n     mode ramp squarea vtripzero  drive  nominal=-0.4  sign=1
-vtripzero   vtripzero  0  0
+vcenterhigha    centerhigha    0  0
+vcenterhighb    centerhighb    0  0
+vcenterlowa     centerlowa     0  0
+vcenterlowb     centerlowb     0  0
+vcenterfhigh    centerfhigh    0  0
+vcenterfmiddle  centerfmiddle  0  0
+vcenterflow     centerflow     0  0
+vwidthhigha     widthhigha     0  0
+vwidthhighb     widthhighb     0  0
+vwidthlowa      widthlowa      0  0
+vwidthlowb      widthlowb      0  0
+vwidthfhigh     widthfhigh     0  0
+vwidthfmiddle   widthfmiddle   0  0
+vwidthflow      widthflow      0  0
+
+xdrhigha    higha_p    higha_n    usecoarse ramp fineramp widthhigha    usesquare squarea centerhigha    drive  nominal=0.2   sign=1
+xdrhighb    highb_p    highb_n    usecoarse ramp fineramp widthhighb    usesquare squareb centerhighb    drive  nominal=0.2   sign=-1
+xdrlowa     lowa_p     lowa_n     usecoarse ramp fineramp widthlowa     usesquare squarea centerlowa     drive  nominal=-0.2  sign=1
+xdrlowb     lowb_p     lowb_n     usecoarse ramp fineramp widthlowb     usesquare squareb centerlowb     drive  nominal=-0.2  sign=-1
+xdrfhigh    fhigh_p    fhigh_n    usecoarse ramp fineramp widthfhigh    usesquare squarea centerfhigh    drive  nominal=0.4   sign=1
+xdrfmiddle  fmiddle_p  fmiddle_n  usecoarse ramp fineramp widthfmiddle  usesquare squarea centerfmiddle  drive  nominal=0     sign=1
+xdrflow     flow_p     flow_n     usecoarse ramp fineramp widthflow     usesquare squarea centerflow     drive  nominal=-0.4  sign=1
 
 * ------------------------------------------------------------------------------
 * Threshold ladder
@@ -128,127 +141,219 @@ cdlf1   dlf1  0  10f
 
 .control
 set num_threads=1
-save vdda ramp st st1 st2 dha dla dhb dlb dhf1 dlf1 fmp i(vcomp)
+save vdda ramp fineramp st st1 st2 dha dla dhb dlb dhf1 dlf1 fmp i(vcomp)
 save spa sza sna spba szba snba spb szb snb spbb szbb snbb
 
 * ------------------------------------------------------------------------------
-* Trip points on a slow ramp
+* Coarse trip points
 * ------------------------------------------------------------------------------
+* A decision samples its input once a period, so each trip lies between the input at
+* the strobe that first saw it and at the strobe before: 10 mV near the nominal here.
+* meas prints "name = value", which the sign-off tool reads as a figure, so every
+* meas goes to /dev/null and only the results are echoed.
 tran 1n 2.4u 0 10n
 let half = 0.5 * v(vdda)[0]
-meas tran t_high_a   when v(dha)=$&half  rise=1
-meas tran t_high_b   when v(dhb)=$&half  fall=1
-meas tran t_low_a    when v(dla)=$&half  rise=1
-meas tran t_low_b    when v(dlb)=$&half  fall=1
-meas tran t_fhigh    when v(dhf1)=$&half rise=1
-meas tran t_fmiddle  when v(fmp)=$&half rise=1
-meas tran t_flow     when v(dlf1)=$&half rise=1
-let before = t_high_a - 200e-9
-meas tran r_high_a   find v(ramp) at=$&t_high_a
-meas tran q_high_a   find v(ramp) at=$&before
-let before = t_high_b - 200e-9
-meas tran r_high_b   find v(ramp) at=$&t_high_b
-meas tran q_high_b   find v(ramp) at=$&before
-let before = t_low_a - 200e-9
-meas tran r_low_a    find v(ramp) at=$&t_low_a
-meas tran q_low_a    find v(ramp) at=$&before
-let before = t_low_b - 200e-9
-meas tran r_low_b    find v(ramp) at=$&t_low_b
-meas tran q_low_b    find v(ramp) at=$&before
-let before = t_fhigh - 200e-9
-meas tran r_fhigh    find v(ramp) at=$&t_fhigh
-meas tran q_fhigh    find v(ramp) at=$&before
-let before = t_fmiddle - 200e-9
-meas tran r_fmiddle  find v(ramp) at=$&t_fmiddle
-meas tran q_fmiddle  find v(ramp) at=$&before
-let before = t_flow - 200e-9
-meas tran r_flow     find v(ramp) at=$&t_flow
-meas tran q_flow     find v(ramp) at=$&before
-meas tran i_comp     avg i(vcomp) from=0.4u to=2.4u
+meas tran seen_higha    when v(dha)=$&half rise=1 > /dev/null
+meas tran seen_highb    when v(dhb)=$&half fall=1 > /dev/null
+meas tran seen_lowa     when v(dla)=$&half rise=1 > /dev/null
+meas tran seen_lowb     when v(dlb)=$&half fall=1 > /dev/null
+meas tran seen_fhigh    when v(dhf1)=$&half rise=1 > /dev/null
+meas tran seen_fmiddle  when v(fmp)=$&half rise=1 > /dev/null
+meas tran seen_flow     when v(dlf1)=$&half rise=1 > /dev/null
+meas tran i_comp avg i(vcomp) from=0.4u to=2.4u > /dev/null
+let comparator_ua = -1e6 * i_comp / 5
+echo "comparator_ua = $&comparator_ua"
+echo "comparator_budget_ua = 30"
 
-* the trip lies between the ramp at the strobe that first saw it and at the one before
-let trip_high_a_mv  = 500 * (r_high_a + q_high_a)
-let trip_high_b_mv  = -500 * (r_high_b + q_high_b)
-let trip_low_a_mv   = 500 * (r_low_a + q_low_a)
-let trip_low_b_mv   = -500 * (r_low_b + q_low_b)
-let trip_fhigh_mv   = 500 * (r_fhigh + q_fhigh)
-let trip_fmiddle_mv = 500 * (r_fmiddle + q_fmiddle)
-let trip_flow_mv    = 500 * (r_flow + q_flow)
+* bracket center and half-width of the fine window, in differential volts, kept in
+* variables because the next analysis starts a new plot
+let before = seen_higha - 200e-9
+meas tran upper_higha    find v(ramp) at=$&seen_higha > /dev/null
+meas tran lower_higha    find v(ramp) at=$&before > /dev/null
+let center_higha = 0.5 * (upper_higha + lower_higha)
+let width_higha = 0.6 * abs(upper_higha - lower_higha) + 1e-3
+set center_higha = $&center_higha
+set width_higha = $&width_higha
+let before = seen_highb - 200e-9
+meas tran upper_highb    find v(ramp) at=$&seen_highb > /dev/null
+meas tran lower_highb    find v(ramp) at=$&before > /dev/null
+let center_highb = -0.5 * (upper_highb + lower_highb)
+let width_highb = 0.6 * abs(upper_highb - lower_highb) + 1e-3
+set center_highb = $&center_highb
+set width_highb = $&width_highb
+let before = seen_lowa - 200e-9
+meas tran upper_lowa     find v(ramp) at=$&seen_lowa > /dev/null
+meas tran lower_lowa     find v(ramp) at=$&before > /dev/null
+let center_lowa = 0.5 * (upper_lowa + lower_lowa)
+let width_lowa = 0.6 * abs(upper_lowa - lower_lowa) + 1e-3
+set center_lowa = $&center_lowa
+set width_lowa = $&width_lowa
+let before = seen_lowb - 200e-9
+meas tran upper_lowb     find v(ramp) at=$&seen_lowb > /dev/null
+meas tran lower_lowb     find v(ramp) at=$&before > /dev/null
+let center_lowb = -0.5 * (upper_lowb + lower_lowb)
+let width_lowb = 0.6 * abs(upper_lowb - lower_lowb) + 1e-3
+set center_lowb = $&center_lowb
+set width_lowb = $&width_lowb
+let before = seen_fhigh - 200e-9
+meas tran upper_fhigh    find v(ramp) at=$&seen_fhigh > /dev/null
+meas tran lower_fhigh    find v(ramp) at=$&before > /dev/null
+let center_fhigh = 0.5 * (upper_fhigh + lower_fhigh)
+let width_fhigh = 0.6 * abs(upper_fhigh - lower_fhigh) + 1e-3
+set center_fhigh = $&center_fhigh
+set width_fhigh = $&width_fhigh
+let before = seen_fmiddle - 200e-9
+meas tran upper_fmiddle  find v(ramp) at=$&seen_fmiddle > /dev/null
+meas tran lower_fmiddle  find v(ramp) at=$&before > /dev/null
+let center_fmiddle = 0.5 * (upper_fmiddle + lower_fmiddle)
+let width_fmiddle = 0.6 * abs(upper_fmiddle - lower_fmiddle) + 1e-3
+set center_fmiddle = $&center_fmiddle
+set width_fmiddle = $&width_fmiddle
+let before = seen_flow - 200e-9
+meas tran upper_flow     find v(ramp) at=$&seen_flow > /dev/null
+meas tran lower_flow     find v(ramp) at=$&before > /dev/null
+let center_flow = 0.5 * (upper_flow + lower_flow)
+let width_flow = 0.6 * abs(upper_flow - lower_flow) + 1e-3
+set center_flow = $&center_flow
+set width_flow = $&width_flow
+
+* ------------------------------------------------------------------------------
+* Fine trip points
+* ------------------------------------------------------------------------------
+* Each input sweeps its own bracket, widened by 20% and 1 mV a side, in eight
+* decisions, so the trip is known to within 1 mV.
+alter vcoarse dc = 0
+alter vcenterhigha dc = $center_higha
+alter vwidthhigha dc = $width_higha
+alter vcenterhighb dc = $center_highb
+alter vwidthhighb dc = $width_highb
+alter vcenterlowa dc = $center_lowa
+alter vwidthlowa dc = $width_lowa
+alter vcenterlowb dc = $center_lowb
+alter vwidthlowb dc = $width_lowb
+alter vcenterfhigh dc = $center_fhigh
+alter vwidthfhigh dc = $width_fhigh
+alter vcenterfmiddle dc = $center_fmiddle
+alter vwidthfmiddle dc = $width_fmiddle
+alter vcenterflow dc = $center_flow
+alter vwidthflow dc = $width_flow
+tran 1n 1.62u 0 10n
+let half = 0.5 * v(vdda)[0]
+meas tran seen_higha    when v(dha)=$&half rise=1 > /dev/null
+meas tran seen_highb    when v(dhb)=$&half fall=1 > /dev/null
+meas tran seen_lowa     when v(dla)=$&half rise=1 > /dev/null
+meas tran seen_lowb     when v(dlb)=$&half fall=1 > /dev/null
+meas tran seen_fhigh    when v(dhf1)=$&half rise=1 > /dev/null
+meas tran seen_fmiddle  when v(fmp)=$&half rise=1 > /dev/null
+meas tran seen_flow     when v(dlf1)=$&half rise=1 > /dev/null
+let step_mv = 0
+let before = seen_higha - 200e-9
+meas tran upper_higha    find v(fineramp) at=$&seen_higha > /dev/null
+meas tran lower_higha    find v(fineramp) at=$&before > /dev/null
+let trip_higha = $center_higha + 0.5 * $width_higha * (upper_higha + lower_higha)
+let step = 1000 * $width_higha * abs(upper_higha - lower_higha)
+let step_mv = (step gt step_mv) * step + (step le step_mv) * step_mv
+let before = seen_highb - 200e-9
+meas tran upper_highb    find v(fineramp) at=$&seen_highb > /dev/null
+meas tran lower_highb    find v(fineramp) at=$&before > /dev/null
+let trip_highb = $center_highb - 0.5 * $width_highb * (upper_highb + lower_highb)
+let step = 1000 * $width_highb * abs(upper_highb - lower_highb)
+let step_mv = (step gt step_mv) * step + (step le step_mv) * step_mv
+let before = seen_lowa - 200e-9
+meas tran upper_lowa     find v(fineramp) at=$&seen_lowa > /dev/null
+meas tran lower_lowa     find v(fineramp) at=$&before > /dev/null
+let trip_lowa = $center_lowa + 0.5 * $width_lowa * (upper_lowa + lower_lowa)
+let step = 1000 * $width_lowa * abs(upper_lowa - lower_lowa)
+let step_mv = (step gt step_mv) * step + (step le step_mv) * step_mv
+let before = seen_lowb - 200e-9
+meas tran upper_lowb     find v(fineramp) at=$&seen_lowb > /dev/null
+meas tran lower_lowb     find v(fineramp) at=$&before > /dev/null
+let trip_lowb = $center_lowb - 0.5 * $width_lowb * (upper_lowb + lower_lowb)
+let step = 1000 * $width_lowb * abs(upper_lowb - lower_lowb)
+let step_mv = (step gt step_mv) * step + (step le step_mv) * step_mv
+let before = seen_fhigh - 200e-9
+meas tran upper_fhigh    find v(fineramp) at=$&seen_fhigh > /dev/null
+meas tran lower_fhigh    find v(fineramp) at=$&before > /dev/null
+let trip_fhigh = $center_fhigh + 0.5 * $width_fhigh * (upper_fhigh + lower_fhigh)
+let step = 1000 * $width_fhigh * abs(upper_fhigh - lower_fhigh)
+let step_mv = (step gt step_mv) * step + (step le step_mv) * step_mv
+let before = seen_fmiddle - 200e-9
+meas tran upper_fmiddle  find v(fineramp) at=$&seen_fmiddle > /dev/null
+meas tran lower_fmiddle  find v(fineramp) at=$&before > /dev/null
+let trip_fmiddle = $center_fmiddle + 0.5 * $width_fmiddle * (upper_fmiddle + lower_fmiddle)
+let step = 1000 * $width_fmiddle * abs(upper_fmiddle - lower_fmiddle)
+let step_mv = (step gt step_mv) * step + (step le step_mv) * step_mv
+let before = seen_flow - 200e-9
+meas tran upper_flow     find v(fineramp) at=$&seen_flow > /dev/null
+meas tran lower_flow     find v(fineramp) at=$&before > /dev/null
+let trip_flow = $center_flow + 0.5 * $width_flow * (upper_flow + lower_flow)
+let step = 1000 * $width_flow * abs(upper_flow - lower_flow)
+let step_mv = (step gt step_mv) * step + (step le step_mv) * step_mv
+
 let trip_error_stage_mv = 0
-foreach name trip_high_a_mv trip_high_b_mv trip_low_a_mv trip_low_b_mv
-  let error = abs($name)
+foreach name trip_higha trip_highb trip_lowa trip_lowb
+  let error = 1000 * abs($name)
   let trip_error_stage_mv = (error gt trip_error_stage_mv) * error + (error le trip_error_stage_mv) * trip_error_stage_mv
 end
 let trip_error_flash_mv = 0
-foreach name trip_fhigh_mv trip_fmiddle_mv trip_flow_mv
-  let error = abs($name)
+foreach name trip_fhigh trip_fmiddle trip_flow
+  let error = 1000 * abs($name)
   let trip_error_flash_mv = (error gt trip_error_flash_mv) * error + (error le trip_error_flash_mv) * trip_error_flash_mv
 end
-let comparator_ua = -1e6 * i_comp / 5
-echo "trip_high_a_mv = $&trip_high_a_mv"
-echo "trip_high_b_mv = $&trip_high_b_mv"
-echo "trip_low_a_mv = $&trip_low_a_mv"
-echo "trip_low_b_mv = $&trip_low_b_mv"
-echo "trip_fhigh_mv = $&trip_fhigh_mv"
-echo "trip_fmiddle_mv = $&trip_fmiddle_mv"
-echo "trip_flow_mv = $&trip_flow_mv"
+let shown_higha = 1000 * trip_higha
+let shown_highb = 1000 * trip_highb
+let shown_lowa = 1000 * trip_lowa
+let shown_lowb = 1000 * trip_lowb
+let shown_fhigh = 1000 * trip_fhigh
+let shown_fmiddle = 1000 * trip_fmiddle
+let shown_flow = 1000 * trip_flow
+echo "stage trips in mV, high a b, low a b: $&shown_higha $&shown_highb $&shown_lowa $&shown_lowb"
+echo "flash trips in mV, high middle low: $&shown_fhigh $&shown_fmiddle $&shown_flow"
+echo "largest fine step in mV: $&step_mv"
 echo "trip_error_stage_mv = $&trip_error_stage_mv"
 echo "trip_error_flash_mv = $&trip_error_flash_mv"
-echo "comparator_ua = $&comparator_ua"
-echo "comparator_budget_ua = 30"
 
 * ------------------------------------------------------------------------------
 * Decision time, 2 mV either side of each stage trip
 * ------------------------------------------------------------------------------
-alter vmode dc = 1
-let trip = trip_high_a_mv / 1000
-alter vtriphigha dc = $&trip
-let trip = trip_high_b_mv / 1000
-alter vtriphighb dc = $&trip
-let trip = trip_low_a_mv / 1000
-alter vtriplowa dc = $&trip
-let trip = trip_low_b_mv / 1000
-alter vtriplowb dc = $&trip
+alter vsquare dc = 1
+alter vwidthhigha dc = 0
+alter vwidthhighb dc = 0
+alter vwidthlowa dc = 0
+alter vwidthlowb dc = 0
+alter vwidthfhigh dc = 0
+alter vwidthfmiddle dc = 0
+alter vwidthflow dc = 0
+alter vcenterhigha dc = $&trip_higha
+alter vcenterhighb dc = $&trip_highb
+alter vcenterlowa dc = $&trip_lowa
+alter vcenterlowb dc = $&trip_lowb
 tran 0.5n 0.45u 0 1n
 let full = v(vdda)[0]
 let half = 0.5 * full
+let high = 0.9 * full
+let low = 2.1 * full
 let drive_a = v(spa) + v(sza) + v(sna)
 let drive_b = v(spb) + v(szb) + v(snb)
 let driveb_a = v(spba) + v(szba) + v(snba)
 let driveb_b = v(spbb) + v(szbb) + v(snbb)
-let high = 0.9 * full
-let low = 2.1 * full
+
+* second strobe of each latch, after the first has cleared the start-up state
+meas tran strobe_a  when v(st1)=$&half rise=2 > /dev/null
+meas tran strobe_b  when v(st2)=$&half rise=2 > /dev/null
+meas tran up_a      when drive_a=$&high rise=1 td=$&strobe_a > /dev/null
+meas tran down_a    when driveb_a=$&low fall=1 td=$&strobe_a > /dev/null
+meas tran up_b      when drive_b=$&high rise=1 td=$&strobe_b > /dev/null
+meas tran down_b    when driveb_b=$&low fall=1 td=$&strobe_b > /dev/null
 let decision_ns = 0
-foreach n 2
-  let strobe = 0
-  let driven = 1
-  meas tran strobe when v(st1)=$&half rise=$n
-  meas tran driven when drive_a=$&high rise=1 td=$&strobe
-  let delay = driven - strobe
-  let decision_ns = (delay gt decision_ns) * delay + (delay le decision_ns) * decision_ns
-
-  let strobe = 0
-  let driven = 1
-  meas tran strobe when v(st1)=$&half rise=$n
-  meas tran driven when driveb_a=$&low fall=1 td=$&strobe
-  let delay = driven - strobe
-  let decision_ns = (delay gt decision_ns) * delay + (delay le decision_ns) * decision_ns
-
-  let strobe = 0
-  let driven = 1
-  meas tran strobe when v(st2)=$&half rise=$n
-  meas tran driven when drive_b=$&high rise=1 td=$&strobe
-  let delay = driven - strobe
-  let decision_ns = (delay gt decision_ns) * delay + (delay le decision_ns) * decision_ns
-
-  let strobe = 0
-  let driven = 1
-  meas tran strobe when v(st2)=$&half rise=$n
-  meas tran driven when driveb_b=$&low fall=1 td=$&strobe
-  let delay = driven - strobe
-  let decision_ns = (delay gt decision_ns) * delay + (delay le decision_ns) * decision_ns
+foreach delay up_a down_a
+  let next = 1e9 * ($delay - strobe_a)
+  let decision_ns = (next gt decision_ns) * next + (next le decision_ns) * decision_ns
 end
-let decision_ns = 1e9 * decision_ns
+foreach delay up_b down_b
+  let next = 1e9 * ($delay - strobe_b)
+  let decision_ns = (next gt decision_ns) * next + (next le decision_ns) * decision_ns
+end
 echo "decision_ns = $&decision_ns"
 .endc
 .end
