@@ -83,3 +83,30 @@ still open. The bench and corner that showed it are named.
    now has large input and feedback resistors in place of the MDAC capacitors, and the CMFB
    control nodes get helpers at their settled level in the operating point only. The bench
    fails when an output lies near a rail.
+
+4 Comparators and Miller amplifiers
+-----------------------------------
+
+4.1 Comparator trip errors were the ramp's resolution
+   The first comparator bench gave trip errors of 4.95 mV and 0.07 mV at every corner, which
+   were the midpoints of the 10 mV that the ramp moves between two strobes. A second pass now
+   sweeps each comparator's own bracket in steps of 1.75 mV, and the trip errors read 0.6 to
+   1.9 mV over the corners.
+
+4.2 Measures read as figures
+   Every ngspice measure prints a name and a value, which the sign-off reads as a figure. The
+   comparator bench now sends its measures to /dev/null and echoes its five results only. A unit
+   comment inside a quoted echo cut the line, so the unit stays in the figure's name.
+
+4.3 Operating point overflow in the Miller loop deck
+   The bootstrap holds of the Miller loop deck multiplied node voltages, which overflowed during
+   an operating point at tt. They are now linear controlled sources set for each phase.
+
+4.4 Slow operating points with nine comparators
+   The first Newton iterations of the Miller loop deck wandered, and each operating point took 5
+   to 8 s. The deck sets noopiter, which brings an operating point to about 0.6 s. The trim now
+   starts with p2 high, so that no amplifier input floats.
+
+4.5 Top plates returned to the wrong amplifier
+   In the first Miller loop deck the next stage's top plates returned to the amplifier of pair
+   3-4 instead of pair 5-6, which loaded the wrong loop.
