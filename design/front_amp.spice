@@ -2,7 +2,6 @@
 * front_amp.spice : two auto-zeroed preamplifiers sharing one output stage
 * ==============================================================================
 .subckt front_amp vdda vssa vgap vgan vgbp vgbn outp outn vcm ib pd p1 p1b p1e p1eb p2 p2b p2e p2eb
-
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
@@ -24,7 +23,7 @@ xmref    reference       ib              vdda         vdda         sky130_fd_pr_
 xmrefc   ib              replica         reference    reference    sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.5  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32  $ drain sits where the tails sit
 xmrsrc   replica_top     ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=40    l=1    nf=2  ad=11.6    as=11.6    pd=41.16  ps=41.16
 xmrsft   replica         replica         replica_top  replica_top  sky130_fd_pr__pfet_01v8_lvt  w=80    l=0.5  nf=8  ad=23.2    as=23.2    pd=84.64  ps=84.64
-xmrep    replica         replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58  ps=10.58  $ 1:6 copy of the output device
+xmrep    replica         replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58  ps=10.58  $ 1:5 copy of the output device
 xmcnsrc  cascode_n       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=10    l=1    nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
 xmcnd    cascode_n       cascode_n       vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=2    nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58
 xmlrn    load_reference  replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=1.25  l=1    nf=1  ad=0.3625  as=0.3625  pd=3.08   ps=3.08
@@ -34,21 +33,21 @@ xmlrd    load_reference  load_reference  vdda         vdda         sky130_fd_pr_
 * Preamplifier A
 * ------------------------------------------------------------------------------
 xmatail  tail_a   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=1    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
-xradg1   tail_a   source_a1  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=3                                                      $ degeneration: slew into Cc keeps up with the crossover
-xradg2   tail_a   source_a2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=3
+xradg1   tail_a   source_a1  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2                                                      $ degeneration: slew into Cc keeps up with the crossover
+xradg2   tail_a   source_a2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2
 xmain1   fold_a1  vgap       source_a1  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 xmain2   fold_a2  vgan       source_a2  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 xmask1   fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=8  ad=2.32  as=2.32  pd=12.64  ps=12.64
 xmask2   fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=8  ad=2.32  as=2.32  pd=12.64  ps=12.64
 xmanc1   out_an   cascode_n  fold_a1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmanc2   out_ap   cascode_n  fold_a2    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmapc1   out_an   replica    load_a1    load_a1                    sky130_fd_pr__pfet_01v8_lvt  w=20  l=0.5  nf=2  ad=5.8   as=5.8   pd=21.16  ps=21.16
-xmapc2   out_ap   replica    load_a2    load_a2                    sky130_fd_pr__pfet_01v8_lvt  w=20  l=0.5  nf=2  ad=5.8   as=5.8   pd=21.16  ps=21.16
+xmapc1   out_an   replica    load_a1    load_a1                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32  $ 1 um: output resistance for 80 dB at 105 C
+xmapc2   out_ap   replica    load_a2    load_a2                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
 xmald1   load_a1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
 xmald2   load_a2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
 
 * output common mode against the replica
-xmacs1  common_a1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
+xmacs1  common_a1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58   $ half of 5 uA a side sets the sinks to 40 uA at balance
 xmacs2  common_a2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
 xmacm1  dump_a     out_ap     common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
 xmacm2  control_a  replica    common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
@@ -64,25 +63,40 @@ xmazp1  vgap  p1eb  out_an  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  nf=1
 xmazn2  vgan  p1e   out_ap  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmazp2  vgan  p1eb  out_ap  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
+* top-plate reset for the first part of sampling
+* The top plates are shorted while the bottom plates jump to the input, because that
+* kick of up to 0.6 V would otherwise leave the preamplifier slewing into the sample.
+xmadp   delay_a  p1b      pull_a   pull_a  sky130_fd_pr__pfet_01v8      w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmadn   delay_a  p1b      vssa     vssa    sky130_fd_pr__nfet_01v8      w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmarp1  stack_a  p1b      vdda     vdda    sky130_fd_pr__pfet_01v8      w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmarp2  reset_a  delay_a  stack_a  vdda    sky130_fd_pr__pfet_01v8      w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmarn1  reset_a  p1b      vssa     vssa    sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmarn2  reset_a  delay_a  vssa     vssa    sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmash   vgap     reset_a  vgan     vssa    sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
+
+* reset length, 10 ns at tt and 20 ns at ss_cold
+xradl  vdda     pull_a  vssa                        sky130_fd_pr__res_high_po  w=0.35  l=80
+xcadl  delay_a  vssa    sky130_fd_pr__cap_mim_m3_1  w=8                        l=8
+
 * ------------------------------------------------------------------------------
 * Preamplifier B
 * ------------------------------------------------------------------------------
 xmbtail  tail_b   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=1    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
-xrbdg1   tail_b   source_b1  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=3                                                      $ degeneration: slew into Cc keeps up with the crossover
-xrbdg2   tail_b   source_b2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=3
+xrbdg1   tail_b   source_b1  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2                                                      $ degeneration: slew into Cc keeps up with the crossover
+xrbdg2   tail_b   source_b2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2
 xmbin1   fold_b1  vgbp       source_b1  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 xmbin2   fold_b2  vgbn       source_b2  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 xmbsk1   fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=8  ad=2.32  as=2.32  pd=12.64  ps=12.64
 xmbsk2   fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=8  ad=2.32  as=2.32  pd=12.64  ps=12.64
 xmbnc1   out_bn   cascode_n  fold_b1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmbnc2   out_bp   cascode_n  fold_b2    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmbpc1   out_bn   replica    load_b1    load_b1                    sky130_fd_pr__pfet_01v8_lvt  w=20  l=0.5  nf=2  ad=5.8   as=5.8   pd=21.16  ps=21.16
-xmbpc2   out_bp   replica    load_b2    load_b2                    sky130_fd_pr__pfet_01v8_lvt  w=20  l=0.5  nf=2  ad=5.8   as=5.8   pd=21.16  ps=21.16
+xmbpc1   out_bn   replica    load_b1    load_b1                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32  $ 1 um: output resistance for 80 dB at 105 C
+xmbpc2   out_bp   replica    load_b2    load_b2                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
 xmbld1   load_b1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
 xmbld2   load_b2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
 
 * output common mode against the replica
-xmbcs1  common_b1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
+xmbcs1  common_b1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58   $ half of 5 uA a side sets the sinks to 40 uA at balance
 xmbcs2  common_b2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
 xmbcm1  dump_b     out_bp     common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
 xmbcm2  control_b  replica    common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
@@ -97,6 +111,21 @@ xmbzn1  vgbp  p2e   out_bn  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1
 xmbzp1  vgbp  p2eb  out_bn  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmbzn2  vgbn  p2e   out_bp  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmbzp2  vgbn  p2eb  out_bp  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* top-plate reset for the first part of sampling
+* The top plates are shorted while the bottom plates jump to the input, because that
+* kick of up to 0.6 V would otherwise leave the preamplifier slewing into the sample.
+xmbdp   delay_b  p2b      pull_b   pull_b  sky130_fd_pr__pfet_01v8      w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmbdn   delay_b  p2b      vssa     vssa    sky130_fd_pr__nfet_01v8      w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmbrp1  stack_b  p2b      vdda     vdda    sky130_fd_pr__pfet_01v8      w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmbrp2  reset_b  delay_b  stack_b  vdda    sky130_fd_pr__pfet_01v8      w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58
+xmbrn1  reset_b  p2b      vssa     vssa    sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmbrn2  reset_b  delay_b  vssa     vssa    sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmbsh   vgbp     reset_b  vgbn     vssa    sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
+
+* reset length, 10 ns at tt and 20 ns at ss_cold
+xrbdl  vdda     pull_b  vssa                        sky130_fd_pr__res_high_po  w=0.35  l=80
+xcbdl  delay_b  vssa    sky130_fd_pr__cap_mim_m3_1  w=8                        l=8
 
 * ------------------------------------------------------------------------------
 * Preamplifier selection
@@ -115,8 +144,8 @@ xms2pn  gate_n  p1b  out_bn  vdda  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=
 * ------------------------------------------------------------------------------
 xmonp  outp    gate_p     vssa                        vssa                       sky130_fd_pr__nfet_01v8_lvt  w=25  l=1  nf=5  ad=7.25   as=7.25   pd=27.9   ps=27.9
 xmonn  outn    gate_n     vssa                        vssa                       sky130_fd_pr__nfet_01v8_lvt  w=25  l=1  nf=5  ad=7.25   as=7.25   pd=27.9   ps=27.9
-xmopp  outp    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=72  l=1  nf=8  ad=20.88  as=20.88  pd=76.64  ps=76.64
-xmopn  outn    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=72  l=1  nf=8  ad=20.88  as=20.88  pd=76.64  ps=76.64
+xmopp  outp    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=144  l=2  nf=16  ad=41.76  as=41.76  pd=153.28  ps=153.28  $ 2 um: output-stage gain at ff and 105 C
+xmopn  outn    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=144  l=2  nf=16  ad=41.76  as=41.76  pd=153.28  ps=153.28
 xrzp   outp    zero_p     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=4
 xrzn   outn    zero_n     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=4
 xccp   zero_p  gate_p     sky130_fd_pr__cap_mim_m3_1  w=11                       l=11

@@ -1,48 +1,50 @@
 # ==============================================================================
 # settling.py : stage-1 residue settling after a full-scale step
 # ==============================================================================
-"""Settling of the front amplifier from the opposite extreme, at the corner's bias."""
+"""Settling of the front amplifier from the opposite extreme, on the trimmed bias block."""
 
 import resource
 
 import numpy as np
 
-from model.bench import ROOT, Corner, fail, figure
-from model.spice import Session, SimulationError
+from model import trim
+from model.bench import Corner, fail, figure, run_corner, trim_part
+from model.spice import SimulationError
+from tb.stability import SteadySession
 
 # ------------------------------------------------------------------------------
 # Timing and levels
 # ------------------------------------------------------------------------------
-PERIOD    = 200e-9
-EDGE      = 1e-9
-P1_RISE   = 1e-9      # start of the rising edge of p1 in each period
-P2_RISE   = 101e-9
-HIGH      = 97e-9     # flat top of p1 and p2
-EARLY     = 1e-9      # p1e and p2e fall this much before p1 and p2
-INPUT_FROM = 101e-9   # input ramps from the start of one p2 into the next p1 at about the
-INPUT_TO   = 31e-9    # slope of a full-scale input at Nyquist, and then holds until sampling
-VREF      = 0.8
-FULL      = 0.8       # V differential, input and residue extremes
-BAND      = 1.6e-3    # 0.1% of the 1.6 V full scale
-BUDGET_UA = 450.0
-STEPS     = {"rise": 2, "fall": 1}   # periods whose stage-1 residue is judged
-PERIODS   = 3
-STOP      = PERIODS * PERIOD
+PERIOD     = 200e-9
+EDGE       = 1e-9
+P1_RISE    = 1e-9      # start of the rising edge of p1 in each period
+P2_RISE    = 101e-9
+HIGH       = 97e-9     # flat top of p1 and p2
+EARLY      = 1e-9      # p1e and p2e fall this much before p1 and p2
+STROBE     = 10e-9     # st1 and st2 from the fall of p1e and p2e
+INPUT_FROM = 101e-9    # input ramps from the start of one p2 into the next p1 at about the
+INPUT_TO   = 31e-9     # slope of a full-scale input at Nyquist, and then holds until sampling
+VREF       = 0.8
+FULL       = 0.8       # V differential, input and residue extremes
+BAND       = 1.6e-3    # 0.1% of the 1.6 V full scale
+BUDGET_UA  = 450.0
+STEPS      = {"rise": 2, "fall": 1}   # periods whose stage-1 residue is judged
+PERIODS    = 3
+STOP       = PERIODS * PERIOD
+HOLD_OP    = 1e-4      # S, helper conductance in the operating point
+HOLD_TRAN  = 1e-11     # S, the same helper once the transient runs
 
-# Stand-in for the bias block's ibfa output: a constant-gm unit current that scales with
-# temperature, and one trim step below it for the code-below run.
-UNIT     = 10e-6
-TEMPCO   = 0.0045    # per K about 27 C, 0.7 of the unit at -40 C and 1.35 at 105 C
-TRIM_LSB = 0.03
+SUPPLIES = ["vamp", "vsupa", "vsupd"]
+TRIMS    = ["vtrim3", "vtrim2", "vtrim1", "vtrim0"]
+PHASES   = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
 
-PHASES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
 MUST_SATURATE_PREAMP = ("tail", "in1", "in2", "sk1", "sk2", "nc1", "nc2", "pc1", "pc2", "ld1", "ld2",
                         "cs1", "cs2")
 MUST_SATURATE_OUTPUT = ("onp", "onn", "opp", "opn")
 
 
 # ------------------------------------------------------------------------------
-# Deck
+# Sources
 # ------------------------------------------------------------------------------
 def wave(vdd, intervals, invert=False):
     """A PWL source, high from each rise to each fall (starts of the edges); a rise of None is high at 0."""
@@ -69,21 +71,16 @@ def phase_sources(vdd):
     return "\n".join(lines)
 
 
-def dac_sources(vdd):
-    """Digits that an ideal stage would pick: +0.8 V gives 2 and -0.8 V gives 0 in both stages.
-
-    Stage 1 amplifies in p2 of every period, stage 2 in p1 of the next, on the same digit.
-    """
-    plan = {"sp1": (P2_RISE, 0), "sn1": (P2_RISE, 1), "sp2": (P1_RISE, 1), "sn2": (P1_RISE, 0)}
+def strobe_sources(vdd):
+    """st1 and st2 start where p1e and p2e start to fall; st is either of them."""
+    falls = {"st1": P1_RISE + EDGE + HIGH - EARLY, "st2": P2_RISE + EDGE + HIGH - EARLY}
+    pulses = {name: [(k * PERIOD + fall, k * PERIOD + fall + STROBE) for k in range(PERIODS)]
+              for name, fall in falls.items()}
+    pulses["st"] = sorted(pulses["st1"] + pulses["st2"])
     lines = []
-    for name, (rise, odd) in plan.items():
-        intervals = [(k * PERIOD + rise, k * PERIOD + rise + EDGE + HIGH) for k in range(odd, PERIODS, 2)]
-        if rise == P1_RISE and odd == 0:
-            intervals[0] = (None, intervals[0][1])
-        lines.append(f"v{name}   {name}_s   0  {wave(vdd, intervals)}")
-        lines.append(f"v{name}b  {name}b_s  0  {wave(vdd, intervals, invert=True)}")
-        lines.append(f"r{name}   {name}_s   {name}   100")
-        lines.append(f"r{name}b  {name}b_s  {name}b  100")
+    for name, intervals in pulses.items():
+        lines.append(f"v{name:5s} {name}_s  0  {wave(vdd, intervals)}")
+        lines.append(f"r{name:5s} {name}_s  {name}  100")
     return "\n".join(lines)
 
 
@@ -96,74 +93,94 @@ def input_wave(sign):
     return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
-def deck_text(corner, unit, start=None):
-    """With start (node voltages) the floating nodes begin there; without, DC helpers hold them."""
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def deck_text(corner):
     vdd = corner.vdd
+    trims = "\n".join(f"vtrim{bit}  trim{bit}_s  0  0\nrtrim{bit}  trim{bit}_s  trim{bit}  1k" for bit in (3, 2, 1, 0))
     return f"""* settling of the stage-1 residue at {corner.name}
 {corner.includes()}
+* Cold operating points of the whole deck need more Newton steps than the default 100.
+.option itl1=400
+
 * ------------------------------------------------------------------------------
-* Supplies, references and bias
+* Supplies, references and bias pins
 * ------------------------------------------------------------------------------
 vamp    vdda_amp  0  {vdd}
-vsup    vdda      0  {vdd}
+vsupa   vdda      0  {vdd}
+vsupd   vddd      0  {vdd}
 vrefps  vrefp_s   0  1.3
 rrefp   vrefp_s   vrefp  5
 vrefns  vrefn_s   0  0.5
 rrefn   vrefn_s   vrefn  5
 vcms    vcm_s     0  0.9
 rcm     vcm_s     vcm  5
-vpd     pd        0  0
 vgcm    vg3_s     0  0.9
-iunit   ib        0  {unit:.6g}
+iiref   vdda      iref  10u
+vmon    mon_s     0  0.9
+rmon    mon_s     mon    1k
+vpd     pd_s      0  0
+rpd     pd_s      pd     1k
+{trims}
 
 * ------------------------------------------------------------------------------
-* Phases, digits and input
+* Phases, strobes and input
 * ------------------------------------------------------------------------------
 {phase_sources(vdd)}
-{dac_sources(vdd)}
+{strobe_sources(vdd)}
 vinp  inp_s  0  {input_wave(+1)}
 vinn  inn_s  0  {input_wave(-1)}
 rinp  inp_s  inp  50
 rinn  inn_s  inn  50
 
 * ------------------------------------------------------------------------------
-* Front amplifier with stages 1 and 2
+* Bias block and threshold ladder
 * ------------------------------------------------------------------------------
-xamp    vdda_amp 0 vg1p vg1n vg2p vg2n outp outn vcm ib pd p1 p1b p1e p1eb p2 p2b p2e p2eb  front_amp
-xmdac1  vdda 0 inp  inn  vg1p vg1n outp outn vrefp vrefn vcm p1 p1b p2 p2b sp1 sp1b 0 vdda sn1 sn1b  mdac  wc=15.7
-xmdac2  vdda 0 outp outn vg2p vg2n outp outn vrefp vrefn vcm p2 p2b p1 p1b sp2 sp2b 0 vdda sn2 sn2b  mdac  wc=15.7
+xbias    vdda 0 pd trim3 trim2 trim1 trim0 iref mon ibfa ibm34 ibm56 vbncmp  bias
+xladder  vrefp vrefn 0 t06 t07 t08 t09 t10 t11 t12  ref_ladder
+
+* the Miller amplifiers' reference diodes
+xd34  ibm34  ibm34  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=10  l=1  nf=2  ad=1.45  as=2.9  pd=10.58  ps=21.16
+xd56  ibm56  ibm56  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=10  l=1  nf=2  ad=1.45  as=2.9  pd=10.58  ps=21.16
+
+* ------------------------------------------------------------------------------
+* Stages 1 and 2 with the front amplifier, as in the stage pair
+* ------------------------------------------------------------------------------
+* The amplifier has a supply of its own, so that its current can be read.
+xmdac1  vdda 0 inp  inn  vg1p vg1n outp outn vrefp vrefn vcm p1 p1b p2 p2b
++       sp1 spb1 sz1 szb1 sn1 snb1  mdac  wc=15.7
+xmdac2  vdda 0 outp outn vg2p vg2n outp outn vrefp vrefn vcm p2 p2b p1 p1b
++       sp2 spb2 sz2 szb2 sn2 snb2  mdac  wc=15.7
+xamp    vdda_amp 0 vg1p vg1n vg2p vg2n outp outn vcm ibfa pd p1 p1b p1e p1eb p2 p2b p2e p2eb  front_amp
+xcmphi  vdda 0 inp inn outp outn t10 t08 p1 p2 st vbncmp pd hip hin  comparator
+xcmplo  vdda 0 inp inn outp outn t08 t10 p1 p2 st vbncmp pd lop lon  comparator
+xdec1   vddd 0 hip hin lop lon st1 p2 pd dh1 dl1 sp1 spb1 sz1 szb1 sn1 snb1  decision
+xdec2   vddd 0 hip hin lop lon st2 p1 pd dh2 dl2 sp2 spb2 sz2 szb2 sn2 snb2  decision
+cw1  vg1p  0  10f
+cw2  vg1n  0  10f
+cw3  vg2p  0  10f
+cw4  vg2n  0  10f
+cw5  outp  0  40f
+cw6  outn  0  40f
 
 * stage 3 samples in p1, its top plates held as the Miller amplifier holds them
-xmdac3  vdda 0 outp outn vg3p vg3n vcm vcm vrefp vrefn vcm p1 p1b p2 p2b 0 vdda 0 vdda 0 vdda  mdac  wc=9.9
+xmdac3  vdda 0 outp outn vg3p vg3n vcm vcm vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
 xm3p    vg3p  p1e  vg3_s  0  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xm3n    vg3n  p1e  vg3_s  0  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* four comparator inputs and the residue wires
-cwp  outp  0  80f
-cwn  outn  0  80f
-cap  inp   0  40f
-can  inn   0  40f
-
-{start_text(start)}.end
+* ------------------------------------------------------------------------------
+* DC paths of the switched-capacitor nodes
+* ------------------------------------------------------------------------------
+* Helper conductances give the operating point a value where only capacitors hold a node, and
+* fall to 1e-11 S once the transient starts. A fixed large resistor would not do, because at
+* 105 C the junction leakage on these nodes moves its operating point by hundreds of millivolts.
+blg   xamp.load_gate  0  i = (v(xamp.load_gate) - v(xamp.load_reference) - 0.5 * (v(outp) + v(outn)) + v(vcm))
++     * (time > 0 ? {HOLD_TRAN:g} : {HOLD_OP:g})
+bh2p  vg2p  0  i = (v(vg2p) - v(xamp.out_bn)) * (time > 0 ? {HOLD_TRAN:g} : {HOLD_OP:g})
+bh2n  vg2n  0  i = (v(vg2n) - v(xamp.out_bp)) * (time > 0 ? {HOLD_TRAN:g} : {HOLD_OP:g})
+.end
 """
-
-
-def start_text(start):
-    """The load gate and the stage-2 top plates have no DC path at the start.
-
-    An operating point with helpers finds where the switched loops hold them; the transient then
-    starts from .ic at those voltages, because inductors of 1e12 H upset the transient's matrix.
-    """
-    if start:
-        return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()) + "\n"
-    return """llg   xamp.load_gate  hold_lg  1e12
-blg   hold_lg  0  v = v(xamp.load_reference) + 0.5 * (v(outp) + v(outn)) - v(vcm)
-l2p   vg2p  xamp.out_bn  1e12
-l2n   vg2n  xamp.out_bp  1e12
-"""
-
-
-FLOATING = ("xamp.load_gate", "vg2p", "vg2n")
 
 
 # ------------------------------------------------------------------------------
@@ -182,8 +199,11 @@ def margin_vectors():
 
 
 def settle(time, residue, start, stop, ideal):
+    """Time from start until the error last leaves the band, and the error at stop."""
     window = (time >= start) & (time <= stop)
     t, error = time[window], np.abs(residue[window] - ideal)
+    if t.size < 2:
+        raise SimulationError("no time points in the amplify phase")
     outside = np.nonzero(error > BAND)[0]
     if outside.size == 0:
         return 0.0, error[-1]
@@ -199,22 +219,16 @@ def at(time, values, when):
     return float(np.interp(when, time, values))
 
 
-def run(session, corner, unit):
-    name = f"settling_{unit * 1e12:.0f}pA"
-    helpers = corner.folder / f"{name}_start.sp"
-    helpers.write_text(deck_text(corner, unit))
-    session.load(helpers)
-    session.command(f"option temp={corner.temp:g}")
-    session.command("op")
-    start = {node: session.value(f"v({node})") for node in FLOATING}
-    session.command("destroy all")
+def digit(time, session, when, vdd):
+    """The digit that the stage-1 decision latch drives during amplify, dh + dl."""
+    return sum(int(at(time, session.vector(name), when) > vdd / 2) for name in ("dh1", "dl1"))
 
-    deck = corner.folder / f"{name}.sp"
-    deck.write_text(deck_text(corner, unit, start))
-    session.load(deck)
-    session.command(f"option temp={corner.temp:g}")
+
+def run(session, corner, code):
+    """One transient at the corner with the given trim code."""
+    run_corner(session, corner, SUPPLIES, TRIMS, code)
     devices = margin_vectors()
-    session.command("save outp outn inp inn vamp#branch")
+    session.command("save outp outn inp inn dh1 dl1 vamp#branch")
     for d in devices:
         session.command(f"save {d}[vds] {d}[vdsat]")
     session.command(f"tran 0.1n {STOP:.6g} 0 0.2n")
@@ -226,8 +240,11 @@ def run(session, corner, unit):
     for name, k in STEPS.items():
         begin = k * PERIOD
         v_s = at(time, sampled, begin + P1_RISE + EDGE + HIGH - EARLY + EDGE / 2)
-        digit = 2 if v_s > 0.2 else (0 if v_s < -0.2 else 1)
-        ideal = 2 * v_s - (digit - 1) * VREF
+        expected = 2 if v_s > VREF / 4 else (0 if v_s < -VREF / 4 else 1)
+        applied = digit(time, session, begin + P2_RISE + EDGE + HIGH / 2, corner.vdd)
+        if applied != expected:
+            raise SimulationError(f"step {name}: decision latch gave digit {applied} for {v_s:+.3f} V")
+        ideal = 2 * v_s - (applied - 1) * VREF
         start = begin + P2_RISE + EDGE / 2
         stop = begin + P2_RISE + EDGE + HIGH - EARLY
         results[name] = settle(time, residue, start, stop, ideal)
@@ -237,18 +254,20 @@ def run(session, corner, unit):
     for when, active, idle in ((STEPS["rise"] * PERIOD + P2_RISE + HIGH - EARLY - 1e-9, "a", "b"),
                                (STEPS["rise"] * PERIOD + P1_RISE + HIGH - EARLY - 1e-9, "b", "a")):
         for d in devices:
-            margin = abs(at(time, session.vector(f"{d}[vds]"), when)) - abs(at(time, session.vector(f"{d}[vdsat]"), when))
+            margin = (abs(at(time, session.vector(f"{d}[vds]"), when))
+                      - abs(at(time, session.vector(f"{d}[vdsat]"), when)))
             owner = d.split(".")[2][2]
-            if d.split(".")[2][2:4] in ("on", "op"):
-                amplify.append(margin)
-            elif owner == active:
-                amplify.append(margin)
+            if d.split(".")[2][2:4] in ("on", "op") or owner == active:
+                amplify.append((margin, d.split(".")[2]))
             elif owner == idle:
-                autozero.append(margin)
+                autozero.append((margin, d.split(".")[2]))
+
     window = (time >= STEPS["fall"] * PERIOD) & (time <= (STEPS["fall"] + 1) * PERIOD)
     supply = -np.trapezoid(session.vector("vamp#branch")[window], time[window]) / PERIOD
-    session.command("destroy all")
-    return results, min(amplify), min(autozero), supply
+    for mode, margins in (("amplify", amplify), ("auto-zero", autozero)):
+        print(f"lowest saturation margins, {mode}: "
+              + ", ".join(f"{name} {value * 1e3:.0f} mV" for value, name in sorted(margins)[:3]))
+    return results, min(amplify)[0], min(autozero)[0], supply
 
 
 # ------------------------------------------------------------------------------
@@ -256,16 +275,20 @@ def run(session, corner, unit):
 # ------------------------------------------------------------------------------
 def main():
     corner = Corner.from_environment()
-    unit = UNIT * (1 + TEMPCO * (corner.temp - 27.0))
-    session = Session()
+    deck = corner.folder / "settling.sp"
+    deck.write_text(deck_text(corner))
+    session = SteadySession()
     try:
-        picked, margin_amplify, margin_autozero, supply = run(session, corner, unit)
-        below, _, _, _ = run(session, corner, unit * (1 - TRIM_LSB))
-    except SimulationError as error:
+        session.load(deck)
+        code, _ = trim_part(session, SUPPLIES, TRIMS, "vmon")
+        picked, margin_amplify, margin_autozero, supply = run(session, corner, code)
+        below, _, _, _ = run(session, corner, max(code - 1, 0))
+    except (SimulationError, trim.TrimError) as error:
         fail(str(error))
 
     for name, (settle_time, end_error) in picked.items():
         print(f"step {name}: settle {settle_time * 1e9:.2f} ns, end error {end_error * 1e3:.3f} mV")
+    figure("trim_code", code)
     figure("settle_ns", max(t for t, _ in picked.values()) * 1e9, "ns, row at most 80")
     figure("static_error_mv", max(e for _, e in picked.values()) * 1e3, "mV")
     figure("settle_ns_code_below", max(t for t, _ in below.values()) * 1e9, "ns")

@@ -1,26 +1,61 @@
 # ==============================================================================
 # stability.py : loop gains of the shared amplifiers in every configuration
 # ==============================================================================
-"""Phase margins, crossovers and open-loop gains of the front amplifier's loops."""
+"""Phase margins, crossovers and open-loop gains of the front and Miller amplifiers."""
 
 import resource
-import sys
 
 import numpy as np
 
-from model.bench import Corner, fail, figure
+from model import trim
+from model.bench import FALLBACK, Corner, fail, figure, run_corner, trim_part
 from model.spice import Session, SimulationError
 
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-SWEEP     = "dec 20 10 10g"
-BUDGET_UA = 450.0
+SWEEP     = "dec 10 100 1g"
+GAIN_HZ   = 10.0       # far below the dominant pole
 KILL_F    = 1.0        # F, freezes the controlling node of a common-mode loop
+HELPER_R  = 1e8        # ohm, DC path across each bootstrap capacitor
+BOOST     = 0.85       # gate drive of a tracking bootstrapped switch, fraction of vdda
 
-# Stand-in for the bias block's unit outputs, scaled as a constant-gm bias with temperature.
-UNIT   = 10e-6
-TEMPCO = 0.0045
+TRIMS    = ["vtrim3", "vtrim2", "vtrim1", "vtrim0"]
+BIAS_OUTPUTS = ("ibfa", "ibm34", "ibm56")
+
+
+# ------------------------------------------------------------------------------
+# Operating points
+# ------------------------------------------------------------------------------
+class SteadySession(Session):
+    """A session whose operating points retry with other Newton settings before they give up.
+
+    From a cold start every op of these decks needs gmin stepping (the bias core alone does), and at
+    some trim codes the stepping stalls and ends in a transient op that the 1e12 H helpers break. A changed gmin or
+    iteration limit takes another path to the same solution, so the op is tried again with each.
+    A transient op is never accepted.
+    """
+
+    RETRIES = (("gmin", "1e-11", "1e-12"), ("gmin", "1e-13", "1e-12"), ("itl1", "1000", "400"))
+
+    def command(self, text):
+        if text.strip() != "op":
+            return super().command(text)
+        error = None
+        for option, trial, normal in ((None, None, None),) + self.RETRIES:
+            if option:
+                super().command(f"option {option}={trial}")
+            try:
+                printed = super().command("op")
+                if not any(FALLBACK in line.lower() for line in printed):
+                    return printed
+                error = SimulationError("the operating point fell back to a transient op")
+            except SimulationError as failure:
+                error = failure
+            finally:
+                if option:
+                    super().command(f"option {option}={normal}")
+        raise error
 
 
 # ------------------------------------------------------------------------------
@@ -53,11 +88,23 @@ vcopybb copy_bb   0  {vdd}
 xamp    vdda_amp 0 vg1p vg1n vg2p vg2n outp outn vcm ibfa pd p1 p1b p1e p1eb p2 p2b p2e p2eb  front_amp
 xmdac1  vdda 0 inp  inn  vg1p vg1n fb1p fb1n vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wc=15.7
 xmdac2  vdda 0 outp outn vg2p vg2n fb2p fb2n vrefp vrefn vcm p2 p2b p1 p1b 0 vdda p1 p1b 0 vdda  mdac  wc=15.7
-xmdac3  vdda 0 outp outn vg3p vg3n vcm  vcm  vrefp vrefn vcm p1 p1b p2 p2b 0 vdda 0 vdda 0 vdda  mdac  wc=9.9
+xmdac3  vdda 0 outp outn vg3p vg3n vcm  vcm  vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
 xm3p    vg3p  p1e  vg3_s  0  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xm3n    vg3n  p1e  vg3_s  0  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-cwp     outp  0  80f
-cwn     outn  0  80f
+rh3p    vg3p  vg3_s  1e9
+rh3n    vg3n  vg3_s  1e9
+cwp     outp  0  40f
+cwn     outn  0  40f
+cwvg1p  vg1p  0  10f
+cwvg1n  vg1n  0  10f
+cwvg2p  vg2p  0  10f
+cwvg2n  vg2n  0  10f
+
+* shared comparators, stage 1 on their a inputs and the residue on b, strobe held low
+vt10    t10   0  1.0
+vt08    t08   0  0.8
+xcmphi  vdda 0 inp inn outp outn t10 t08 p1 p2 0 vbncmp pd hip hin  comparator
+xcmplo  vdda 0 inp inn outp outn t08 t10 p1 p2 0 vbncmp pd lop lon  comparator
 
 * residue loop breaks, series voltage and shunt current
 vi1p  fb1p  outp  dc 0  ac 0
@@ -106,7 +153,25 @@ lh2p  vg2p  xamp.out_bn  1e12
 lh2n  vg2n  xamp.out_bp  1e12
 llg   xamp.load_gate  hold_lg  1e12
 blg   hold_lg  0  v = v(xamp.load_reference) + 0.5 * (v(outp) + v(outn)) - v(vcm)
+
+* A bootstrap capacitor holds vdda whether its switch is open or closed, but an operating
+* point can leave it empty and the switch open, so each capacitor gets a DC path to vdda and
+* each gate a DC path to the level that it reaches in a transient while its clock is high.
+{bootstrap_helpers(vdd)}
 """
+
+
+def bootstrap_helpers(vdd):
+    lines = []
+    for stage, inputs, clock in ((1, ("inp", "inn"), "p1"), (2, ("outp", "outn"), "p2"), (3, ("outp", "outn"), "p1")):
+        for switch, net in (("bsp", inputs[0]), ("bfp", inputs[0]), ("bsn", inputs[1]), ("bfn", inputs[1])):
+            cell = f"xmdac{stage}.x{switch}"
+            name = f"{stage}{switch}"
+            lines.append(f"rbt{name}  {cell}.top  boot_{name}  {HELPER_R:g}")
+            lines.append(f"bbt{name}  boot_{name}  0  v = v({cell}.bottom) + {vdd:g}")
+            lines.append(f"lbg{name}  {cell}.gate  gate_{name}  1e12")
+            lines.append(f"bbg{name}  gate_{name}  0  v = v({clock}) * ({BOOST:g} + v({net}) / {vdd:g})")
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------
@@ -156,6 +221,15 @@ def margin(frequency, loop):
     return 180.0 + phase_at, crossing
 
 
+def open_loop_gain(session, pairs, outputs, inputs):
+    """Differential gain from the top plates to the outputs at one frequency, in dB."""
+    set_ac(session, pairs, 0.5)
+    session.command(f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}")
+    gain = complex_vector(session, f"(v({outputs[0]}) - v({outputs[1]})) / (v({inputs[0]}) - v({inputs[1]}))")
+    set_ac(session, pairs, 0.0)
+    return 20 * np.log10(abs(gain[-1]))
+
+
 def tian(session, voltage, current, near, far):
     """Differential loop gain at a break: voltage sources between far (loop) and near (driver)."""
     frequency, (v_near, v_far) = run_ac(session, voltage, (f"v({near[0]}) - v({near[1]})", f"v({far[0]}) - v({far[1]})"))
@@ -198,9 +272,8 @@ def front_measure(session, corner):
                                ("outp", "outn"), (f"fb{stage}p", f"fb{stage}n"))
         results[f"pm_stage{stage}_deg"], crossover = margin(frequency, loop)
         results[f"ugf_stage{stage}_mhz"] = crossover / 1e6
-        _, (gain,) = run_ac(session, ((f"{v}p", 0), (f"{v}n", 180)),
-                            (f"(v(outp) - v(outn)) / (v(vg{stage}p) - v(vg{stage}n))",))
-        results[f"gain_stage{stage}_db"] = 20 * np.log10(abs(gain[0]))
+        results[f"gain_stage{stage}_db"] = open_loop_gain(session, ((f"{v}p", 0), (f"{v}n", 180)),
+                                                          ("outp", "outn"), (f"vg{stage}p", f"vg{stage}n"))
 
         for name, injection, nodes, kill in (
                 (f"output_stage{stage}", (("icop", 0), ("icon", 0)), ("outp", "outn"), "cklg"),
@@ -233,7 +306,8 @@ def front_measure(session, corner):
         autozero.append((pm, crossover))
     results["pm_autozero_deg"], crossover = lowest(autozero)
     results["ugf_autozero_mhz"] = crossover / 1e6
-    results["pm_cm_deg"] = lowest([(pm, 0.0) for pm in cm])[0]
+    results["pm_cm_front_deg"] = lowest([(pm, 0.0) for pm in cm])[0]
+    results["gain_db"] = min(results["gain_stage1_db"], results["gain_stage2_db"])
     return results
 
 
@@ -247,16 +321,33 @@ def lowest(margins):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-PARTS = ((front_netlist, front_measure, ("ibfa",)),)
+UNITS   = {"deg": "deg", "mhz": "MHz", "db": "dB", "ua": "uA", "code": ""}
+BUDGETS = {"front_amp_ua": 450.0, "miller_ua": 150.0, "miller56_ua": 150.0}
 
 
-def deck_text(corner):
+def parts():
+    """(name, netlist, measure, bias outputs, supplies) of each amplifier family.
+
+    The Miller part imports its loop tools from this module, so it is loaded here, not at the top.
+    """
+    from tb import stability_miller
+    return (("front", front_netlist, front_measure, ("ibfa",), ("vsup", "vamp")),
+            ("miller", stability_miller.netlist, stability_miller.measure, ("ibm34", "ibm56"), ("vsup",)))
+
+
+def deck_text(corner, part):
+    name, netlist, _, used, _ = part
     vdd = corner.vdd
-    unit = UNIT * (1 + TEMPCO * (corner.temp - 27.0))
-    sinks = "\n".join(f"i{net:6s} {net}  0  {unit:.6g}" for *_, nets in PARTS for net in nets)
-    parts = "\n".join(netlist(vdd) for netlist, _, _ in PARTS)
-    return f"""* loop gains of the shared amplifiers at {corner.name}
+    diodes = "\n".join(f"xd{net:6s} {net}  {net}  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=10  l=1  nf=2  "
+                        "ad=1.45  as=2.9  pd=10.58  ps=21.16" for net in BIAS_OUTPUTS if net not in used)
+    trims = "\n".join(f"vtrim{bit}  trim{bit}_s  0  0\nrtrim{bit}  trim{bit}_s  trim{bit}  1k" for bit in (3, 2, 1, 0))
+    text = netlist(vdd)
+    parts_text = text if isinstance(text, str) else "\n".join(text)
+    return f"""* loop gains of the {name} amplifiers at {corner.name}
 {corner.includes()}
+* Cold operating points of the whole deck need more Newton steps than the default 100.
+.option itl1=400
+
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
 * ------------------------------------------------------------------------------
@@ -268,32 +359,82 @@ rrefn   vrefn_s  vrefn  5
 vcms    vcm_s    0  0.9
 rcm     vcm_s    vcm  5
 vpd     pd       0  0
-{sinks}
+iiref   vdda     iref  10u
+vmon    mon_s    0  0.9
+rmon    mon_s    mon  1k
+{trims}
 
-{parts}
+xbias   vdda 0 pd trim3 trim2 trim1 trim0 iref mon ibfa ibm34 ibm56 vbncmp  bias
+{diodes}
+
+{parts_text}
 .end
 """
 
 
+def node_voltages(session):
+    """Every node voltage of the last operating point, as deck-level names."""
+    voltages = {}
+    for line in session.command("print all"):
+        name, _, value = line.partition(" = ")
+        name = name.strip()
+        if value and "#" not in name and not name.startswith("@"):
+            try:
+                voltages[name] = float(value)
+            except ValueError:
+                pass
+    return voltages
+
+
+def load_seeded(session, corner, part):
+    """Load a part's deck with .nodeset lines from a first operating point of the same deck.
+
+    Without a starting point every op (and the op inside every ac) needs gmin or source stepping,
+    up to 20 s each in the Miller deck. The first op runs at the deck's own levels and is dropped
+    with its circuit, so the part is trimmed and measured in the seeded copy.
+    """
+    name = part[0]
+    text = deck_text(corner, part)
+    first = corner.folder / f"stability_{name}_start.sp"
+    first.write_text(text)
+    session.load(first)
+    session.command("op")
+    start = node_voltages(session)
+    session.command("destroy all")
+    session.command("remcirc")
+    nodeset = "\n".join(f"+ v({node})={value:.5f}" for node, value in start.items())
+    deck = corner.folder / f"stability_{name}.sp"
+    deck.write_text(text.replace("\n.end\n", f"\n.nodeset\n{nodeset}\n.end\n"))
+    session.load(deck)
+
+
 def main():
     corner = Corner.from_environment()
-    deck = corner.folder / "stability.sp"
-    deck.write_text(deck_text(corner))
-    session = Session()
+    session = SteadySession()
     results = {}
+    # Each family runs in a deck of its own with its own bias block, trimmed first, because the
+    # operating point of both families in one deck stalls in gmin stepping at some trim codes.
     try:
-        session.load(deck)
-        session.command(f"option temp={corner.temp:g}")
-        for _, measure, _ in PARTS:
+        for part in parts():
+            name, _, measure, _, supplies = part
+            load_seeded(session, corner, part)
+            code, _ = trim_part(session, list(supplies), TRIMS, "vmon")
+            results["trim_code" if name == "front" else f"trim_code_{name}"] = code
+            run_corner(session, corner, list(supplies), TRIMS, code)
             results.update(measure(session, corner))
-    except SimulationError as error:
+            session.command("destroy all")
+            session.command("remcirc")
+    except (SimulationError, trim.TrimError) as error:
         fail(str(error))
 
-    results["pm_cm_deg"] = lowest([(value, 0.0) for name, value in results.items() if name.startswith("pm_cm")])[0]
+    common = [(value, 0.0) for name, value in results.items() if name.startswith("pm_cm")]
+    results["pm_cm_deg"] = lowest(common)[0] if common else float("nan")
     missing = [name for name, value in results.items() if not np.isfinite(value)]
     for name, value in results.items():
-        unit = name.rsplit("_", 1)[-1]
-        figure(name, value, f"budget {BUDGET_UA:.0f} uA" if name == "front_amp_ua" else unit)
+        unit = UNITS.get(name.rsplit("_", 1)[-1], "")
+        if name in BUDGETS:
+            unit += f", budget {BUDGETS[name]:.0f}"
+        figure(name, value, unit)
     usage = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu {usage.ru_utime + usage.ru_stime:.1f} s")
     if missing:
