@@ -16,19 +16,20 @@ xmnboff   nbias   pd      vssa    vssa    sky130_fd_pr__nfet_01v8      w=0.42  l
 * Local reference and sources
 * ------------------------------------------------------------------------------
 * Run the unit near a gm/Id of 5, so the diode sits near 0.9 V at 27 C, the drain
-* level of the tail and output sources that it feeds.
-xmref     ib      ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=3  ad=1.74  as=1.74  pd=12.58  ps=12.58   $ 18 um2: 1% sigma at a gm/Id of 5
-xmtail    tail    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=3  ad=1.74  as=1.74  pd=12.58  ps=12.58
-xmloadp1  outp    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=3  ad=1.74  as=1.74  pd=12.58  ps=12.58
-xmloadp2  outp    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=3  ad=1.74  as=1.74  pd=12.58  ps=12.58
-xmloadp3  outp    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=3  ad=1.74  as=1.74  pd=12.58  ps=12.58
-xmloadp4  outp    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=3  ad=1.74  as=1.74  pd=12.58  ps=12.58
-xmloadn1  outn    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=3  ad=1.74  as=1.74  pd=12.58  ps=12.58
-xmloadn2  outn    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=3  ad=1.74  as=1.74  pd=12.58  ps=12.58
-xmloadn3  outn    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=3  ad=1.74  as=1.74  pd=12.58  ps=12.58
-xmloadn4  outn    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=3  ad=1.74  as=1.74  pd=12.58  ps=12.58
-xmfeed    nbias   ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=3   l=3  ad=0.87  as=0.87  pd=6.58   ps=6.58
-xmreplsrc vcm     ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=3   l=3  ad=0.87  as=0.87  pd=6.58   ps=6.58
+* level of the tail and output sources that it feeds. Each device has two fingers
+* on a shared drain, to keep the larger area off the output nodes' capacitance.
+xmref     ib      ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=12  l=6  nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16   $ 72 um2: 0.9% sigma of the tail against it at a gm/Id of 4.9
+xmtail    tail    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=12  l=6  nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
+xmloadp1  outp    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=12  l=6  nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
+xmloadp2  outp    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=12  l=6  nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
+xmloadp3  outp    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=12  l=6  nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
+xmloadp4  outp    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=12  l=6  nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
+xmloadn1  outn    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=12  l=6  nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
+xmloadn2  outn    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=12  l=6  nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
+xmloadn3  outn    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=12  l=6  nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
+xmloadn4  outn    ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=12  l=6  nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
+xmfeed    nbias   ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=6  nf=2  ad=0.87  as=1.74  pd=6.58   ps=13.16
+xmreplsrc vcm     ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=6  nf=2  ad=0.87  as=1.74  pd=6.58   ps=13.16
 
 * ------------------------------------------------------------------------------
 * Virtual-ground common mode from a replica input device
