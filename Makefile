@@ -32,6 +32,7 @@ $(BENCHES):
 # ------------------------------------------------------------------------------
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
 
 pending:
 	@cat signoff/pending

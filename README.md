@@ -28,21 +28,31 @@ vrefp, vrefn --> ref_ladder --> comparator thresholds
 
 ## 2 Results
 
-The table below gives the state of each row of the specification. No row is met yet: the first
-cut of the blocks is not complete, and every open row stands in signoff/pending with its reason.
-The figures will name the run that made them, and whether it is schematic or model.
+Every leaf block is a transistor-level first cut on the SKY130 kit. The table below gives the
+figures of the block benches, all from the schematic, taken with `signoff sim` at tt, ss_cold and
+ff_hot on 2026-12-22 (least and worst over the three corners). The converter is not assembled into
+a converting bench yet, so the rows that need it, the model and the noise estimate stand open in
+signoff/pending with their reasons.
 
-| Row | Limit | Figure | Source |
+| Row | Limit | Figure (tt / ss_cold / ff_hot) | Bench |
 |---|---|---|---|
-| code_error_tt | 1 LSB | not measured | converter bench, schematic |
-| code_error | 2 LSB | not measured | converter bench, schematic |
-| power | 4.5 mW | not measured | converter bench, schematic |
-| settling | 80 ns | not measured | settling bench, schematic |
-| pm_stage1 to pm_stage6 | 55 deg | not measured | stability bench, schematic |
-| noise | 350 uV | not measured | noise bench, estimate |
-| startup | 5 us | not measured | startup bench, schematic |
-| bias_trim | 5% | not measured | trim bench, schematic |
-| enob | 7.3 bit | not measured | model |
+| settling | at most 80 ns | 44.2 / 47.6 / 36.2 ns | settling |
+| pm_stage1, pm_stage2 | at least 55 deg | 74.9, 73.9 / 78.7, 83.1 / 70.6, 68.7 deg | stability |
+| pm_stage3 to pm_stage6 | at least 55 deg | 65.1 to 74.3 / 69.7 to 78.9 / 61.1 to 70.1 deg | stability |
+| pm_autozero | at least 55 deg | 88.3 / 88.8 / 87.8 deg | stability |
+| pm_common_mode | at least 45 deg | 76.6 / 86.2 / 72.1 deg | stability |
+| startup | at most 5 us | 2.45 / 1.85 / 2.96 us | startup |
+| bias_trim | at most 5% | 7.9 / 2.9 / 15.4 %, open | trim |
+| comparator trip, stage and flash (own rows) | 150 mV, 100 mV | 0.57 / 1.86 / 1.69 mV | comparator |
+| comparator decision (own row) | at most 5 ns | 3.26 / 3.34 / 3.22 ns | comparator |
+| clock gap, clock lead (own rows) | 1 ns, 0.5 ns | 2.00, 2.12 / 2.48, 2.50 / 1.72, 1.91 ns | clockgen |
+| code_error_tt, code_error, power | 1 LSB, 2 LSB, 4.5 mW | not measured, open | converter |
+| noise | at most 350 uV | not measured, open | noise |
+| enob | at least 7.3 bit | not measured, open | model |
+
+The supply currents at tt, against the budgets of the plan, are 441 uA for the front amplifier
+(450), 110 uA for each Miller amplifier (150), 14 uA for each comparator (30), 17 uA for the clock
+generator (60) and 50 uA for the bias block (80).
 
 ## 3 Tools
 
@@ -54,11 +64,12 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/
 ## 4 Use
 
 Two commands set up a fresh machine of this kind and run the work. The first runs the main job,
-the converter bench at the typical corner, which prints the trim code, the aperture delay, the
-codes, the ideal codes and the code error. The second passes the tests.
+the whole sign-off of every bench at every corner, which ends in SIGNOFF OPEN while rows stand in
+signoff/pending. The second passes the tests. The converter bench (`python3 -m model.converter`)
+joins the sign-off once its runs finish inside their time-out.
 
 ```
-python3 -m pip install -r requirements.txt && make converter CORNER=tt
+python3 -m pip install -r requirements.txt && make signoff
 python3 -m pip install -r requirements.txt && make test
 ```
 
@@ -71,9 +82,10 @@ corner, and CI runs `.ci/run`.
 | Folder | Contents |
 |---|---|
 | design/ | One subcircuit a file, and the netlists above them (pair12, pair_miller, adc_core) |
-| tb/ | Plain ngspice benches |
-| model/ | Trim procedure, measurements, the converter and trim command benches |
+| tb/ | Plain ngspice benches and the command benches (settling, stability, trim, startup) |
+| model/ | Trim procedure, measurements, bench set-up and the converter bench |
 | rtl/ | align.sv, digit alignment, correction, output register and wake-up |
 | signoff/ | Configurations, the copy of the locked limits, and the open items |
 | tests/ | Tests of the measurements, the trim procedure and the record checks |
 | doc/ | Design review table and design failure notes |
+| runs/ | Generated records of runs made outside CI, each naming its generator |
