@@ -19,12 +19,18 @@ xmoffgn  gate_n     pd      vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.15  
 * ------------------------------------------------------------------------------
 * Reference and replica
 * ------------------------------------------------------------------------------
-xmref    reference       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=20    l=1    nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16  $ one unit, 10 uA
-xmrefc   ib              replica         reference    reference    sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.5  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32  $ drain sits where the tails sit
-xmrsrc   replica_top     ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=40    l=1    nf=2  ad=11.6    as=11.6    pd=41.16  ps=41.16
-xmrsft   replica         replica         replica_top  replica_top  sky130_fd_pr__pfet_01v8_lvt  w=80    l=0.5  nf=8  ad=23.2    as=23.2    pd=84.64  ps=84.64
-xmrep    replica         replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=5     l=1    nf=1  ad=1.45    as=1.45    pd=10.58  ps=10.58  $ 1:5 copy of the output device
-xmcnsrc  cascode_n       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=10    l=1    nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
+xmref    reference       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=40    l=2    nf=4  ad=11.6     as=11.6     pd=42.32  ps=42.32  $ one unit, 10 uA; every ib mirror is L = 2 for output resistance and matching
+xmrefc   ib              replica         reference    reference    sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.5  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32  $ in triode, so the reference drain sits just above ib
+xmrsrc   replica_top     ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=160    l=2    nf=16  ad=46.4    as=46.4    pd=169.28  ps=169.28
+* The replica drain is lifted to the output common mode by xrrls, so that xmrep and
+* xmonp work at the same drain voltage. xmrsad returns the 2 uA that xmrls draws.
+xmrsft   replica_drain   replica         replica_top  replica_top  sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.5  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32
+xmrep    replica_drain   replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=10     l=1    nf=2  ad=2.9    as=2.9    pd=11.16  ps=11.16  $ 1:2.5 copy of the output device at 40 uA
+xmrsad   replica_drain   ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=8     l=2    nf=1  ad=2.32    as=2.32    pd=16.58  ps=16.58  $ returns the shift current
+xmrls    replica         replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=1    nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58   $ 2 uA
+xrrls    replica_drain   replica         vssa         sky130_fd_pr__res_high_po  w=0.35  l=131                                                            $ 0.25 V at 2 uA
+xcrls    replica_drain   replica         sky130_fd_pr__cap_mim_m3_1  w=15  l=15
+xmcnsrc  cascode_n       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=20    l=2    nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16
 xmcnd    cascode_n       cascode_n       vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=2    nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58
 xmlrn    load_reference  replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=1.25  l=1    nf=1  ad=0.3625  as=0.3625  pd=3.08   ps=3.08
 xmlrd    load_reference  load_reference  vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=3     l=1    nf=1  ad=0.87    as=0.87    pd=6.58   ps=6.58
@@ -32,30 +38,45 @@ xmlrd    load_reference  load_reference  vdda         vdda         sky130_fd_pr_
 * ------------------------------------------------------------------------------
 * Preamplifier A
 * ------------------------------------------------------------------------------
-xmatail  tail_a   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=1    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xmatail  tail_a   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=160  l=2    nf=16  ad=46.4  as=46.4  pd=169.28  ps=169.28
 xradg1   tail_a   source_a1  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2                                                      $ degeneration: slew into Cc keeps up with the crossover
 xradg2   tail_a   source_a2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2
 xmain1   fold_a1  vgap       source_a1  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 xmain2   fold_a2  vgan       source_a2  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
-xmask1   fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=8  ad=2.32  as=2.32  pd=12.64  ps=12.64
-xmask2   fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=8  ad=2.32  as=2.32  pd=12.64  ps=12.64
+* sinks built from units equal to xmacmd, so that the mirror ratio holds at every corner
+xmask1a  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1b  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1c  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1d  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1e  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1f  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1g  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1h  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2a  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2b  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2c  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2d  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2e  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2f  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2g  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2h  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmanc1   out_an   cascode_n  fold_a1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmanc2   out_ap   cascode_n  fold_a2    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmapc1   out_an   replica    load_a1    load_a1                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32  $ 1 um: output resistance for 80 dB at 105 C
 xmapc2   out_ap   replica    load_a2    load_a2                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
-xmald1   load_a1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
-xmald2   load_a2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
+xmald1   load_a1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xmald2   load_a2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 
 * output common mode against the replica
-xmacs1  common_a1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58   $ half of 5 uA a side sets the sinks to 40 uA at balance
-xmacs2  common_a2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
-xmacm1  dump_a     out_ap     common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
-xmacm2  control_a  replica    common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
-xmacm3  dump_a     out_an     common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
-xmacm4  control_a  replica    common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
-xmacmx  dump_a     dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.12  l=1  nf=1  ad=0.3248  as=0.3248  pd=2.82   ps=2.82
+xmacs1  common_a1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ half of 5 uA a side sets the sinks to 40 uA at balance
+xmacs2  common_a2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16
+xmacm1  dump_a     out_ap     common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
+xmacm2  control_a  replica    common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
+xmacm3  dump_a     out_an     common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
+xmacm4  control_a  replica    common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
+xmacmx  dump_a     dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1  l=1  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
 xmacmc  control_a  cascode_n  mirror_a   vssa       sky130_fd_pr__nfet_01v8_lvt  w=2     l=1  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ drain at the fold node voltage
-xmacmd  mirror_a   control_a  vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.12  l=1  nf=1  ad=0.3248  as=0.3248  pd=2.82   ps=2.82
+xmacmd  mirror_a   control_a  vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1  l=1  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * auto-zero, open from the early phase
 xmazn1  vgap  p1e   out_an  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -81,30 +102,45 @@ xcadl  delay_a  vssa    sky130_fd_pr__cap_mim_m3_1  w=8                        l
 * ------------------------------------------------------------------------------
 * Preamplifier B
 * ------------------------------------------------------------------------------
-xmbtail  tail_b   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=1    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xmbtail  tail_b   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=160  l=2    nf=16  ad=46.4  as=46.4  pd=169.28  ps=169.28
 xrbdg1   tail_b   source_b1  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2                                                      $ degeneration: slew into Cc keeps up with the crossover
 xrbdg2   tail_b   source_b2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2
 xmbin1   fold_b1  vgbp       source_b1  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 xmbin2   fold_b2  vgbn       source_b2  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
-xmbsk1   fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=8  ad=2.32  as=2.32  pd=12.64  ps=12.64
-xmbsk2   fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=8  ad=2.32  as=2.32  pd=12.64  ps=12.64
+* sinks built from units equal to xmbcmd, so that the mirror ratio holds at every corner
+xmbsk1a  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1b  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1c  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1d  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1e  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1f  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1g  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1h  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2a  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2b  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2c  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2d  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2e  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2f  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2g  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2h  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmbnc1   out_bn   cascode_n  fold_b1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmbnc2   out_bp   cascode_n  fold_b2    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmbpc1   out_bn   replica    load_b1    load_b1                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32  $ 1 um: output resistance for 80 dB at 105 C
 xmbpc2   out_bp   replica    load_b2    load_b2                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
-xmbld1   load_b1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
-xmbld2   load_b2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
+xmbld1   load_b1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xmbld2   load_b2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 
 * output common mode against the replica
-xmbcs1  common_b1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58   $ half of 5 uA a side sets the sinks to 40 uA at balance
-xmbcs2  common_b2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=10    l=1  nf=1  ad=2.9     as=2.9     pd=20.58  ps=20.58
-xmbcm1  dump_b     out_bp     common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
-xmbcm2  control_b  replica    common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
-xmbcm3  dump_b     out_bn     common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
-xmbcm4  control_b  replica    common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1  nf=1  ad=1.16    as=1.16    pd=8.58   ps=8.58
-xmbcmx  dump_b     dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.12  l=1  nf=1  ad=0.3248  as=0.3248  pd=2.82   ps=2.82
+xmbcs1  common_b1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ half of 5 uA a side sets the sinks to 40 uA at balance
+xmbcs2  common_b2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16
+xmbcm1  dump_b     out_bp     common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
+xmbcm2  control_b  replica    common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
+xmbcm3  dump_b     out_bn     common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
+xmbcm4  control_b  replica    common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
+xmbcmx  dump_b     dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1  l=1  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
 xmbcmc  control_b  cascode_n  mirror_b   vssa       sky130_fd_pr__nfet_01v8_lvt  w=2     l=1  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ drain at the fold node voltage
-xmbcmd  mirror_b   control_b  vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.12  l=1  nf=1  ad=0.3248  as=0.3248  pd=2.82   ps=2.82
+xmbcmd  mirror_b   control_b  vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1  l=1  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * auto-zero, open from the early phase
 xmbzn1  vgbp  p2e   out_bn  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58

@@ -44,16 +44,56 @@ still open. The bench and corner that showed it are named.
    with the helpers, and the transient runs in a deck without them, or the helpers are
    resistors whose time constants are far beyond the run.
 
-2.4 Residue short of the band at ss_cold (open)
+2.4 Residue short of the band at ss_cold
    In the settling bench at ss_cold the stage-1 residue stayed about 15 mV from the ideal value
-   at the end of p2. The degenerated preamplifier slews too slowly to recover the charge that the
-   bottom plates kick onto the top plates at the start of sampling. A top-plate reset over the
-   first part of sampling is under trial.
+   at the end of p2. The degenerated preamplifier slewed too slowly to recover the charge that
+   the bottom plates kick onto the top plates at the start of sampling. Each preamplifier now
+   shorts its top plates over the first part of its sampling phase (10 ns at tt, 20 ns at
+   ss_cold), and the residue settles in 47.6 ns at ss_cold.
 
 2.5 Input timing in the settling bench
    A fast input ramp at the sampling edge made the sampled value depend on the aperture delay
    of several nanoseconds. The bench input now ramps at no more than 6 V/us and holds for 67 ns
    before the p1e edge.
+
+2.6 Device list too long for one save
+   One save command naming all 68 device vectors of the settling bench failed with "missing }",
+   from the length of the line. The bench saves each device on its own line.
+
+2.7 Common-mode sources resized alone
+   Narrowing the preamplifier's common-mode sources from 10 um to 6 um starved the control side
+   of its 5 uA, so the loop railed, the preamplifier outputs sat 105 mV above the replica and the
+   output stage drew 253 uA a side. The sources are back at 10 um.
+
+2.8 Stability operating points
+   From a cold start every operating point of the stability decks needs gmin stepping, which
+   stalled at some trim codes, and the fallback transient operating point cannot run with the
+   helper inductors. Stage 3 also left its plates floating in p2. Stage 3 now holds a mid code
+   and a 1 Gohm top-plate path, the bench retries with other gmin and iteration settings, and a
+   transient operating point is refused.
+
+2.9 Stability bench too slow
+   Every ac analysis recomputes the operating point, which took up to 18 s in the Miller deck,
+   and both amplifier families in one deck stalled for over 200 s at one trim code. Each family
+   now runs in its own deck on its own trimmed bias block, with nodesets from a first operating
+   point, noopiter, ten points a decade and the gain read at one frequency. The bench takes
+   about 100 CPU-s a corner, 108 s at ss_cold.
+
+2.10 Auto-zero loop of preamplifier B at ss_cold
+   The common-mode loop of preamplifier B in auto-zero read 13 degrees at 116 MHz at ss_cold,
+   because the stage-2 bootstrapped switches sat open in the operating point and Cs and Cf left
+   the loop. Every bootstrapped gate now gets a DC path to its boosted level in the stability
+   decks.
+
+2.11 Gain short of 80 dB at ff_hot
+   The open-loop gain was 77.6 dB at ff_hot, limited by the 0.5 um PMOS cascodes, the 1 um output
+   loads and the input degeneration. The cascodes are now 40/1, the output loads 144/2 and the
+   degeneration shorter, which gives 84.1 dB at ff_hot and 89.7 dB at tt.
+
+2.12 Output common mode lost at ff_hot in the settling bench
+   At ff_hot the output common mode fell to 0.2 V, because junction leakage at 105 C overcame
+   the 100 Mohm DC helpers while the switched-capacitor CMFB needs several periods to recover.
+   The helpers are now conductances that switch off when the transient starts.
 
 3 Bias and trim
 ---------------
@@ -71,13 +111,26 @@ still open. The bench and corner that showed it are named.
    amplifier and both Miller amplifiers in their operating point and reads their tail and
    output-stage sources, which showed the fault in 3.3.
 
-3.3 Front amplifier output-stage sources off target (open)
-   With the one trim code the front amplifier's output stage runs 5% to 8% high at tt and up to
-   15% high at ff_hot and 1.89 V, and up to 50% off in the mismatch run. Its replica sits with
-   its drain at 0.65 V against 0.89 V at the output devices, its local source sits 0.16 V from
-   its reference, and the common-mode pairs and the mirror chain are too small for 1% sigma.
+3.3 Front amplifier output-stage sources off target
+   With the one trim code the front amplifier's output stage ran 5% to 8% high at tt and up to
+   15% high at ff_hot and 1.89 V. Its replica sat with its drain at 0.65 V against 0.89 V at the
+   output devices, its local source sat 0.16 V from its reference, and the control diode of the
+   common-mode loop (1.12 um) against the eight-finger sinks gave a ratio that moved from 7.9 to
+   8.2 over the corners. The replica drain is now lifted to the output common mode, every mirror
+   from ib is 2 um long, and the sinks are eight units equal to the control diode, which gives
+   0.45% to 3.1% over the corners.
 
-3.4 Trim bench open at DC
+3.4 Sinks of another width than their diode
+   Sinks of 16 um at L = 2 against a 2 um diode ran 15% low at tt, since the kit's threshold
+   depends on an instance's total width. Only identical instances mirror exactly.
+
+3.5 Output-stage current in the mismatch run (open)
+   In 16 mismatch samples the output-stage current still moves by about 8% (one sigma). The
+   preamplifier's common-mode loop, which sets the output devices' gates against the replica, has
+   little gain, so the mismatch of its 1 um2 control diode (6.7%) and of its pairs (2.9%) reaches
+   the output current almost one to one.
+
+3.6 Trim bench open at DC
    The amplifying halves and the switched-capacitor common-mode loops have no DC path, so a first
    operating point left the outputs at the offset times the open-loop gain. Each amplifying half
    now has large input and feedback resistors in place of the MDAC capacitors, and the CMFB
@@ -110,3 +163,9 @@ still open. The bench and corner that showed it are named.
 4.5 Top plates returned to the wrong amplifier
    In the first Miller loop deck the next stage's top plates returned to the amplifier of pair
    3-4 instead of pair 5-6, which loaded the wrong loop.
+
+4.6 Miller sources sized for their own mismatch only
+   The Miller tail and output sources, 18 um2 of pfet_01v8_lvt, gave about 1.8% sigma a tail
+   (3.4% worst in 16 samples) where 1% was meant, since the reference mismatches too. They are
+   now 72 um2 at the same W/L, on two fingers with a shared drain to keep the output capacitance
+   down, and the worst Miller source in 16 samples reads 1.8%.

@@ -38,7 +38,7 @@ SUPPLIES = ["vamp", "vsupa", "vsupd"]
 TRIMS    = ["vtrim3", "vtrim2", "vtrim1", "vtrim0"]
 PHASES   = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
 
-MUST_SATURATE_PREAMP = ("tail", "in1", "in2", "sk1", "sk2", "nc1", "nc2", "pc1", "pc2", "ld1", "ld2",
+MUST_SATURATE_PREAMP = ("tail", "in1", "in2", "sk1a", "sk2a", "nc1", "nc2", "pc1", "pc2", "ld1", "ld2",
                         "cs1", "cs2")
 MUST_SATURATE_OUTPUT = ("onp", "onn", "opp", "opn")
 

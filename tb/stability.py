@@ -36,7 +36,7 @@ class SteadySession(Session):
     A transient op is never accepted.
     """
 
-    RETRIES = (("gmin", "1e-11", "1e-12"), ("gmin", "1e-13", "1e-12"), ("itl1", "1000", "400"))
+    RETRIES = (("gmin", "1e-11", "1e-12"), ("gmin", "1e-13", "1e-12"), ("itl1", "1000", "100"))
 
     def command(self, text):
         if text.strip() != "op":
@@ -345,8 +345,8 @@ def deck_text(corner, part):
     parts_text = text if isinstance(text, str) else "\n".join(text)
     return f"""* loop gains of the {name} amplifiers at {corner.name}
 {corner.includes()}
-* Cold operating points of the whole deck need more Newton steps than the default 100.
-.option itl1=400
+* A plain Newton start never converges in these decks, so the op goes straight to gmin stepping.
+.option noopiter
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias

@@ -186,6 +186,16 @@ def settle_operating_point(session):
             raise SimulationError(f"{name} outputs at {outp:.3f} V and {outn:.3f} V: no valid operating point")
 
 
+def patient_operating_point(session):
+    """An operating point, retried once with more iterations; a transient one still fails."""
+    try:
+        operating_point(session)
+    except trim.TrimError:
+        # At -40 C the first Newton run of some mismatch samples stops at the default limit.
+        session.command("option itl1=1000")
+        operating_point(session)
+
+
 def delivered(session, models):
     readings = []
     for _, instance, devices, _ in SOURCES:
@@ -221,7 +231,7 @@ def main():
 
         for label, celsius in TEMPERATURES:
             session.set_temperature(celsius)
-            operating_point(session)
+            patient_operating_point(session)
             figure(f"unit_{label}_ua", drain_current(session, UNIT_DEVICE, "sky130_fd_pr__nfet_01v8") * 1e6, "uA")
     except (SimulationError, trim.TrimError) as error:
         fail(str(error))
