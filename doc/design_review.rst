@@ -161,3 +161,92 @@ best figure.
      - low
      - Input pair at a gm/Id of 18 or more, or a tail at 13 or more with a larger gate.
      - settling bench sat_margin_autozero_mv at ss_cold
+
+2 Covering runs
+---------------
+
+The table below gives, for each finding, what its covering bench or test showed on the
+schematic. The figures come from `signoff sim signoff/drumlin.toml BENCH` at tt, ss_cold and
+ff_hot (in that order), and from `signoff run signoff/crossings.toml`, run on 2026-12-22. A
+finding whose bench does not exist yet says so, and its rows stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - ID
+     - Result
+     - Status
+   * - R1
+     - Untrimmed ratio at code 8 of 1.02, 0.89 and 1.20 of target, largest step 2.1% to 2.8%;
+       the picker's tests pass.
+     - covered
+   * - R2
+     - settle_ns 46.7, 49.1 and 39.7 ns, and 48.0, 50.7 and 40.7 ns with the code below the
+       picked one. Output stage 83 uA a side at ss_cold, under the 100 uA design target, because the
+       trimmed unit falls to 0.83 of its room value at -40 C; the row is met.
+     - covered, design target missed
+   * - R3
+     - static_error_mv 0.008, 0.098 and 0.062 mV; open-loop gain 89.4, 91.1 and 83.6 dB.
+     - covered
+   * - R4
+     - Trimmed unit 8.15, 9.94 and 11.88 uA at -40, 27 and 105 C (tt); every bench that holds
+       the bias block trims it first.
+     - covered
+   * - R5
+     - The aperture run belongs to the converter bench, which does not finish in its time-out
+       yet.
+     - open, listed
+   * - R6
+     - Trip errors 0.57, 1.86 and 1.69 mV (stages and flash), decision 3.26, 3.34 and 3.22 ns,
+       with nominal devices; no mismatch run of the comparators yet.
+     - covered at the corners
+   * - R7
+     - Lowest saturation margin of any front amplifier device 58, 70 and 40 mV in amplify and
+       57, 70 and 40 mV in auto-zero, on the fold sinks since they became units equal to their
+       control diode; the preamplifier tails keep at least 0.23 V at ss_cold.
+     - covered; fold-sink margin at ff_hot under 50 mV
+   * - R8
+     - The flash latch exists and is in the comparator bench; the converter run with flash codes
+       0 and 3 does not exist yet.
+     - open, listed
+   * - R9
+     - settle_us 2.45, 1.85 and 2.96 us after a ramp with pd high, pd current below 0.12 uA.
+     - covered; Icarus reset test not written
+   * - R10
+     - Record checks tested; the CPU time of the record is not measured yet.
+     - open, listed
+   * - R11
+     - bias_error_pct 0.65 to 0.92%, 0.45 to 0.79% and 1.75 to 3.12% over 1.71, 1.8 and 1.89 V
+       with the one code picked at 27 C and 1.8 V.
+     - fixed
+   * - R12
+     - Spread 1.39 with the four crossings and three sigma of mismatch (runs/bias_spread.md);
+       bias_trim_crossed at most 2.24% at ss_low_r and ff_high_r.
+     - fixed
+   * - R13
+     - Corners within 3.12% on the amplifiers' own sources. In 16 mismatch samples the front
+       amplifier's output stage reaches 11.5% at tt, through its common-mode loop; tails and
+       Miller sources stay within 3.3%.
+     - open, listed
+   * - R14
+     - Largest step 2.9% and rounding 1.44% from the measured spread.
+     - covered
+   * - R15
+     - Tables wholly below and wholly above the target fail in tests/test_trim.py.
+     - fixed
+   * - R16
+     - The trim drives pd low itself and refuses a transient operating point; the startup
+       bench trims before its ramp.
+     - fixed
+   * - R17
+     - Folded-cascode preamplifiers with pfet_01v8_lvt pairs meet settling and margins at
+       ss_cold.
+     - covered
+   * - R18
+     - Stage-1 input switch 47 to 110 ohm, spread 7.5, 64.5 and 8.3 ohm; series switches at most
+       450 ohm (stages 1 and 2) and 2.2 kohm (stages 3 to 6); all own rows met.
+     - covered
+   * - R19
+     - See R7.
+     - covered

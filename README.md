@@ -36,13 +36,15 @@ signoff/pending with their reasons.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot) | Bench |
 |---|---|---|---|
-| settling | at most 80 ns | 44.2 / 47.6 / 36.2 ns | settling |
-| pm_stage1, pm_stage2 | at least 55 deg | 74.9, 73.9 / 78.7, 83.1 / 70.6, 68.7 deg | stability |
-| pm_stage3 to pm_stage6 | at least 55 deg | 65.1 to 74.3 / 69.7 to 78.9 / 61.1 to 70.1 deg | stability |
-| pm_autozero | at least 55 deg | 88.3 / 88.8 / 87.8 deg | stability |
-| pm_common_mode | at least 45 deg | 76.6 / 86.2 / 72.1 deg | stability |
+| settling | at most 80 ns | 46.7 / 49.1 / 39.7 ns | settling |
+| pm_stage1, pm_stage2 | at least 55 deg | 73.7, 72.6 / 79.4, 83.8 / 67.9, 65.7 deg | stability |
+| pm_stage3 to pm_stage6 | at least 55 deg | 64.9 to 74.2 / 69.5 to 78.9 / 60.9 to 69.9 deg | stability |
+| pm_autozero | at least 55 deg | 88.2 / 88.6 / 87.7 deg | stability |
+| pm_common_mode | at least 45 deg | 64.5 / 79.0 / 56.8 deg | stability |
 | startup | at most 5 us | 2.45 / 1.85 / 2.96 us | startup |
-| bias_trim | at most 5% | 7.9 / 2.9 / 15.4 %, open | trim |
+| bias_trim, at 1.71 to 1.89 V | at most 5% | 0.92 / 0.79 / 3.12 % | trim |
+| bias_trim_mismatch, 16 samples | at most 5% | 11.5 % at tt, open | trim |
+| bias_trim_crossed (own row, ss and ff with the other resistor corner) | at most 5% | 2.24 % | trim, crossings |
 | comparator trip, stage and flash (own rows) | 150 mV, 100 mV | 0.57 / 1.86 / 1.69 mV | comparator |
 | comparator decision (own row) | at most 5 ns | 3.26 / 3.34 / 3.22 ns | comparator |
 | clock gap, clock lead (own rows) | 1 ns, 0.5 ns | 2.00, 2.12 / 2.48, 2.50 / 1.72, 1.91 ns | clockgen |
@@ -50,7 +52,7 @@ signoff/pending with their reasons.
 | noise | at most 350 uV | not measured, open | noise |
 | enob | at least 7.3 bit | not measured, open | model |
 
-The supply currents at tt, against the budgets of the plan, are 441 uA for the front amplifier
+The supply currents at tt, against the budgets of the plan, are 448 uA for the front amplifier
 (450), 110 uA for each Miller amplifier (150), 14 uA for each comparator (30), 17 uA for the clock
 generator (60) and 50 uA for the bias block (80).
 
