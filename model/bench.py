@@ -14,6 +14,10 @@ from .spice import Session
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_SUPPLY = 1.8    # V, production test supply
 TRIM_TEMP = 27.0     # C
+
+# trim word as a tester drives it, each bit through 1 kohm
+TRIM_SOURCES = "\n".join(f"vtrim{bit}  trim{bit}_s  0  0\nrtrim{bit}  trim{bit}_s  trim{bit}  1k"
+                         for bit in (3, 2, 1, 0))
 POWER_DOWN = "vpd"   # every bench drives pd through this source
 FALLBACK = "transient op started"
 

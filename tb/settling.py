@@ -8,7 +8,7 @@ import resource
 import numpy as np
 
 from model import trim
-from model.bench import Corner, fail, figure, run_corner, trim_part
+from model.bench import TRIM_SOURCES, Corner, fail, figure, run_corner, trim_part
 from model.spice import SimulationError
 from tb.stability import SteadySession
 
@@ -98,7 +98,7 @@ def input_wave(sign):
 # ------------------------------------------------------------------------------
 def deck_text(corner):
     vdd = corner.vdd
-    trims = "\n".join(f"vtrim{bit}  trim{bit}_s  0  0\nrtrim{bit}  trim{bit}_s  trim{bit}  1k" for bit in (3, 2, 1, 0))
+    trims = TRIM_SOURCES
     return f"""* settling of the stage-1 residue at {corner.name}
 {corner.includes()}
 * Cold operating points of the whole deck need more Newton steps than the default 100.

@@ -13,7 +13,7 @@ import time
 from pathlib import Path
 
 from model import trim
-from model.bench import ROOT, TRIM_SUPPLY, TRIM_TEMP
+from model.bench import ROOT, TRIM_SOURCES, TRIM_SUPPLY, TRIM_TEMP
 from model.spice import Session, SimulationError
 from tb.trim import TRIMS
 
@@ -86,8 +86,7 @@ def deck_text(case):
              "rmon    mon_s    mon      1k",
              "vpd     pd_s     0        0",
              "rpd     pd_s     pd       1k"]
-    for bit in (3, 2, 1, 0):
-        lines += [f"vtrim{bit}  trim{bit}_s  0  0", f"rtrim{bit}  trim{bit}_s  trim{bit}  1k"]
+    lines += TRIM_SOURCES.splitlines()
     lines += ["xbias   vdda 0 pd trim3 trim2 trim1 trim0 iref mon ibfa ibm34 ibm56 vbncmp  bias"]
     for pin in ("ibfa", "ibm34", "ibm56"):
         lines += [f"xd{pin:<6} {pin}  {pin}  vddl  vddl  sky130_fd_pr__pfet_01v8_lvt  "

@@ -8,7 +8,7 @@ import resource
 import numpy as np
 
 from model import trim
-from model.bench import FALLBACK, Corner, fail, figure, run_corner, trim_part
+from model.bench import FALLBACK, TRIM_SOURCES, Corner, fail, figure, run_corner, trim_part
 from model.spice import Session, SimulationError
 
 # ------------------------------------------------------------------------------
@@ -340,7 +340,7 @@ def deck_text(corner, part):
     vdd = corner.vdd
     diodes = "\n".join(f"xd{net:6s} {net}  {net}  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=10  l=1  nf=2  "
                         "ad=1.45  as=2.9  pd=10.58  ps=21.16" for net in BIAS_OUTPUTS if net not in used)
-    trims = "\n".join(f"vtrim{bit}  trim{bit}_s  0  0\nrtrim{bit}  trim{bit}_s  trim{bit}  1k" for bit in (3, 2, 1, 0))
+    trims = TRIM_SOURCES
     text = netlist(vdd)
     parts_text = text if isinstance(text, str) else "\n".join(text)
     return f"""* loop gains of the {name} amplifiers at {corner.name}

@@ -6,7 +6,7 @@
 import numpy as np
 
 from model import measure, trim
-from model.bench import Corner, fail, figure, run_corner, trim_part
+from model.bench import TRIM_SOURCES, Corner, fail, figure, run_corner, trim_part
 from model.spice import Session, SimulationError
 
 SUPPLIES = ["vsupa", "vsupl"]
@@ -41,8 +41,7 @@ def deck_text(corner):
              "rmon    mon_s    mon      1k",
              f"vpd     pd_s     0        dc 0  pwl(0 0 {RAMP:g} {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + EDGE:g} 0)",
              "rpd     pd_s     pd       1k"]
-    for bit in (3, 2, 1, 0):
-        lines += [f"vtrim{bit}  trim{bit}_s  0  0", f"rtrim{bit}  trim{bit}_s  trim{bit}  1k"]
+    lines += TRIM_SOURCES.splitlines()
     lines += ["", "* bias block",
               "xbias   vdda 0 pd trim3 trim2 trim1 trim0 iref mon ibfa ibm34 ibm56 vbncmp  bias", "",
               "* amplifier reference diodes behind ammeters"]

@@ -6,7 +6,7 @@
 import re
 
 from model import trim
-from model.bench import Corner, fail, figure, operating_point, run_corner, trim_part
+from model.bench import TRIM_SOURCES, Corner, fail, figure, operating_point, run_corner, trim_part
 from model.spice import Session, SimulationError
 
 SUPPLIES = ["vsupa", "vsupl", "vamp"]
@@ -105,8 +105,7 @@ def deck_text(corner):
              "rpd     pd_s     pd       1k",
              f"vvcm    vcm_s    0        {VCM}",
              "rvcm    vcm_s    vcm      100"]
-    for bit in (3, 2, 1, 0):
-        lines += [f"vtrim{bit}  trim{bit}_s  0  0", f"rtrim{bit}  trim{bit}_s  trim{bit}  1k"]
+    lines += TRIM_SOURCES.splitlines()
 
     lines += ["", "* clocks held in p1: stage 1 samples, stage 2 amplifies"]
     for phase, high in (("p1", 1), ("p1b", 0), ("p1e", 1), ("p1eb", 0),
