@@ -43,7 +43,7 @@ xradg1   tail_a   source_a1  vssa       sky130_fd_pr__res_high_po  w=0.35       
 xradg2   tail_a   source_a2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2
 xmain1   fold_a1  vgap       source_a1  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 xmain2   fold_a2  vgan       source_a2  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
-* sinks built from units equal to xmacmd, so that the mirror ratio holds at every corner
+* sinks of eight equal units a side
 xmask1a  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmask1b  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmask1c  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -70,13 +70,16 @@ xmald2   load_a2  ib         vdda       vdda                       sky130_fd_pr_
 * output common mode against the replica
 xmacs1  common_a1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ half of 5 uA a side sets the sinks to 40 uA at balance
 xmacs2  common_a2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16
-xmacm1  dump_a     out_ap     common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
-xmacm2  control_a  replica    common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
-xmacm3  dump_a     out_an     common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
-xmacm4  control_a  replica    common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
-xmacmx  dump_a     dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1  l=1  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xmacmc  control_a  cascode_n  mirror_a   vssa       sky130_fd_pr__nfet_01v8_lvt  w=2     l=1  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ drain at the fold node voltage
-xmacmd  mirror_a   control_a  vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1  l=1  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmacm1  dump_a     out_ap     common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
+xmacm2  control_a  replica    common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
+xmacm3  dump_a     out_an     common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
+xmacm4  control_a  replica    common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
+* The mirror makes control_a a high-impedance node, so the fold-sink, load and tail
+* errors no longer reach the output stage. xracz and xcacz give the loop its zero.
+xmacmx  dump_a     dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=3  l=6  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58    $ dump sits near control, so the pair drains match
+xmacmd  control_a  dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=3  l=6  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58 
+xracz   control_a  zero_a     vssa       sky130_fd_pr__res_high_po  w=0.35  l=6.5                                                         $ 6 kohm sets the crossover
+xcacz   zero_a     vssa         sky130_fd_pr__cap_mim_m3_1  w=54  l=54                                                                       $ 5.8 pF, zero near 4.5 MHz
 
 * auto-zero, open from the early phase
 xmazn1  vgap  p1e   out_an  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -107,7 +110,7 @@ xrbdg1   tail_b   source_b1  vssa       sky130_fd_pr__res_high_po  w=0.35       
 xrbdg2   tail_b   source_b2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2
 xmbin1   fold_b1  vgbp       source_b1  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 xmbin2   fold_b2  vgbn       source_b2  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
-* sinks built from units equal to xmbcmd, so that the mirror ratio holds at every corner
+* sinks of eight equal units a side
 xmbsk1a  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmbsk1b  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmbsk1c  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -134,13 +137,16 @@ xmbld2   load_b2  ib         vdda       vdda                       sky130_fd_pr_
 * output common mode against the replica
 xmbcs1  common_b1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ half of 5 uA a side sets the sinks to 40 uA at balance
 xmbcs2  common_b2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16
-xmbcm1  dump_b     out_bp     common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
-xmbcm2  control_b  replica    common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
-xmbcm3  dump_b     out_bn     common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
-xmbcm4  control_b  replica    common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=16     l=1  nf=2  ad=4.64    as=4.64    pd=17.16   ps=17.16
-xmbcmx  dump_b     dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1  l=1  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xmbcmc  control_b  cascode_n  mirror_b   vssa       sky130_fd_pr__nfet_01v8_lvt  w=2     l=1  nf=1  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ drain at the fold node voltage
-xmbcmd  mirror_b   control_b  vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1  l=1  nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmbcm1  dump_b     out_bp     common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
+xmbcm2  control_b  replica    common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
+xmbcm3  dump_b     out_bn     common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
+xmbcm4  control_b  replica    common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
+* The mirror makes control_b a high-impedance node, so the fold-sink, load and tail
+* errors no longer reach the output stage. xrbcz and xcbcz give the loop its zero.
+xmbcmx  dump_b     dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=3  l=6  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58    $ dump sits near control, so the pair drains match
+xmbcmd  control_b  dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=3  l=6  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58 
+xrbcz   control_b  zero_b     vssa       sky130_fd_pr__res_high_po  w=0.35  l=6.5                                                         $ 6 kohm sets the crossover
+xcbcz   zero_b     vssa         sky130_fd_pr__cap_mim_m3_1  w=54  l=54                                                                       $ 5.8 pF, zero near 4.5 MHz
 
 * auto-zero, open from the early phase
 xmbzn1  vgbp  p2e   out_bn  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58

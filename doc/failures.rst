@@ -124,13 +124,26 @@ still open. The bench and corner that showed it are named.
    Sinks of 16 um at L = 2 against a 2 um diode ran 15% low at tt, since the kit's threshold
    depends on an instance's total width. Only identical instances mirror exactly.
 
-3.5 Output-stage current in the mismatch run (open)
-   In 16 mismatch samples the output-stage current still moves by about 8% (one sigma). The
-   preamplifier's common-mode loop, which sets the output devices' gates against the replica, has
-   little gain, so the mismatch of its 1 um2 control diode (6.7%) and of its pairs (2.9%) reaches
-   the output current almost one to one.
+3.5 Output-stage current in the mismatch run
+   In 16 mismatch samples the output-stage current moved by about 8% (one sigma), 11.5% worst.
+   The preamplifier's common-mode loop, which sets the output devices' gates against the
+   replica, had a diode for its load and so little gain that the mismatch of its 1 um2 control
+   diode (6.7%) and of its pairs (2.9%) reached the output current almost one to one. The
+   detector now has a mirror load, so the control node is a high-impedance node, and its pairs
+   are 64 um2. The worst of 16 samples at tt reads 4.0%.
 
-3.6 Trim bench open at DC
+3.6 Mirror drains apart
+   With the mirror-loaded detector, the dump side sat 70 mV below the control side, and the
+   channel-length modulation of the 1 um pairs put 2.3% on the output current at tt. The mirror
+   devices are sized (3/6) so that both drains sit at the same level.
+
+3.7 Phase margin of the new control node
+   The high-impedance control node gave the common-mode loop a second pole, and its margin fell
+   to 42 degrees at tt. A series branch of 6 kohm and 5.8 pF to vssa adds a zero near 4.5 MHz,
+   which gives 52.9 degrees. A larger resistor did worse, because it pulls the node's parasitic
+   pole into the loop band.
+
+3.8 Trim bench open at DC
    The amplifying halves and the switched-capacitor common-mode loops have no DC path, so a first
    operating point left the outputs at the offset times the open-loop gain. Each amplifying half
    now has large input and feedback resistors in place of the MDAC capacitors, and the CMFB
