@@ -29,32 +29,35 @@ vrefp, vrefn --> ref_ladder --> comparator thresholds
 ## 2 Results
 
 Every leaf block is a transistor-level first cut on the SKY130 kit. The table below gives the
-figures of the block benches, all from the schematic, taken with `signoff sim` at tt, ss_cold and
-ff_hot on 2026-12-22 (least and worst over the three corners). The converter is not assembled into
-a converting bench yet, so the rows that need it, the model and the noise estimate stand open in
+figures of the block benches, all from the schematic, from the whole `.ci/run` on a clean clone
+of this commit's parent on 2026-12-22 (the sign-off of signoff/drumlin.toml and
+signoff/crossings.toml at tt, ss_cold and ff_hot). The converter is not assembled into a
+converting bench yet, so the rows that need it, the model and the noise estimate stand open in
 signoff/pending with their reasons.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot) | Bench |
 |---|---|---|---|
-| settling | at most 80 ns | 46.7 / 49.1 / 39.7 ns | settling |
-| pm_stage1, pm_stage2 | at least 55 deg | 73.7, 72.6 / 79.4, 83.8 / 67.9, 65.7 deg | stability |
+| settling | at most 80 ns | 49.0 / 51.0 / 40.7 ns | settling |
+| pm_stage1, pm_stage2 | at least 55 deg | 70.5, 69.4 / 76.8, 81.6 / 62.8, 60.4 deg | stability |
 | pm_stage3 to pm_stage6 | at least 55 deg | 64.9 to 74.2 / 69.5 to 78.9 / 60.9 to 69.9 deg | stability |
-| pm_autozero | at least 55 deg | 88.2 / 88.6 / 87.7 deg | stability |
-| pm_common_mode | at least 45 deg | 64.5 / 79.0 / 56.8 deg | stability |
+| pm_autozero | at least 55 deg | 87.7 / 88.0 / 87.4 deg | stability |
+| pm_common_mode | at least 45 deg | 52.9 / 64.5 / 61.8 deg | stability |
 | startup | at most 5 us | 2.45 / 1.85 / 2.96 us | startup |
-| bias_trim, at 1.71 to 1.89 V | at most 5% | 0.92 / 0.79 / 3.12 % | trim |
-| bias_trim_mismatch, 16 samples | at most 5% | 11.5 % at tt, open | trim |
-| bias_trim_crossed (own row, ss and ff with the other resistor corner) | at most 5% | 2.24 % | trim, crossings |
+| bias_trim, at 1.71 to 1.89 V | at most 5% | 0.88 / 0.79 / 3.13 % | trim |
+| bias_trim_mismatch, 16 samples at tt | at most 5% | 4.03 % | trim |
+| bias_trim_crossed (own row, ss and ff with the other resistor corner) | at most 5% | met | trim, crossings |
 | comparator trip, stage and flash (own rows) | 150 mV, 100 mV | 0.57 / 1.86 / 1.69 mV | comparator |
 | comparator decision (own row) | at most 5 ns | 3.26 / 3.34 / 3.22 ns | comparator |
 | clock gap, clock lead (own rows) | 1 ns, 0.5 ns | 2.00, 2.12 / 2.48, 2.50 / 1.72, 1.91 ns | clockgen |
+| stage-1 input switch, spread (own rows) | 320 ohm, 100 ohm | at most 110 ohm, spread at most 64.5 ohm | switches |
 | code_error_tt, code_error, power | 1 LSB, 2 LSB, 4.5 mW | not measured, open | converter |
 | noise | at most 350 uV | not measured, open | noise |
 | enob | at least 7.3 bit | not measured, open | model |
 
-The supply currents at tt, against the budgets of the plan, are 448 uA for the front amplifier
-(450), 110 uA for each Miller amplifier (150), 14 uA for each comparator (30), 17 uA for the clock
-generator (60) and 50 uA for the bias block (80).
+The supply currents at tt, against the budgets of the plan, are 450 uA for the front amplifier
+averaged over a period in the settling bench (450), 109 uA for each Miller amplifier (150),
+14 uA for each comparator (30), 17 uA for the clock generator (60) and 50 uA for the bias block
+(80).
 
 ## 3 Tools
 
