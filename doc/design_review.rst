@@ -166,8 +166,8 @@ best figure.
 ---------------
 
 The table below gives, for each finding, what its covering bench or test showed on the
-schematic. The figures come from `signoff sim signoff/drumlin.toml BENCH` at tt, ss_cold and
-ff_hot (in that order), and from `signoff run signoff/crossings.toml`, run on 2026-12-22. A
+schematic. The figures come from the whole `.ci/run` on a clean clone on 2026-12-22, at tt,
+ss_cold and ff_hot (in that order), unless a figure names another run. A
 finding whose bench does not exist yet says so, and its rows stand in signoff/pending.
 
 .. list-table::
@@ -182,12 +182,13 @@ finding whose bench does not exist yet says so, and its rows stand in signoff/pe
        the picker's tests pass.
      - covered
    * - R2
-     - settle_ns 46.7, 49.1 and 39.7 ns, and 48.0, 50.7 and 40.7 ns with the code below the
-       picked one. Output stage 83 uA a side at ss_cold, under the 100 uA design target, because the
-       trimmed unit falls to 0.83 of its room value at -40 C; the row is met.
+     - settle_ns 49.0, 51.0 and 40.7 ns, and 50.3, 52.7 and 42.0 ns with the code below the
+       picked one. The output stage runs about 83 uA a side at ss_cold, under the 100 uA design
+       target, because the trimmed unit falls to 0.83 of its room value at -40 C (trim bench
+       of 2026-12-22 with the same bias chain); the row is met.
      - covered, design target missed
    * - R3
-     - static_error_mv 0.008, 0.098 and 0.062 mV; open-loop gain 89.4, 91.1 and 83.6 dB.
+     - static_error_mv 0.002, 0.119 and 0.083 mV; open-loop gain 89.4, 91.1 and 83.2 dB.
      - covered
    * - R4
      - Trimmed unit 8.15, 9.94 and 11.88 uA at -40, 27 and 105 C (tt); every bench that holds
@@ -202,9 +203,9 @@ finding whose bench does not exist yet says so, and its rows stand in signoff/pe
        with nominal devices; no mismatch run of the comparators yet.
      - covered at the corners
    * - R7
-     - Lowest saturation margin of any front amplifier device 58, 70 and 40 mV in amplify and
-       57, 70 and 40 mV in auto-zero, on the fold sinks since they became units equal to their
-       control diode; the preamplifier tails keep at least 0.23 V at ss_cold.
+     - Lowest saturation margin of any front amplifier device 58, 70 and 41 mV in amplify and
+       56, 68 and 40 mV in auto-zero, on the fold sinks since they became equal units; the
+       preamplifier tails keep at least 0.23 V at ss_cold.
      - covered; fold-sink margin at ff_hot under 50 mV
    * - R8
      - The flash latch exists and is in the comparator bench; the converter run with flash codes
@@ -217,18 +218,18 @@ finding whose bench does not exist yet says so, and its rows stand in signoff/pe
      - Record checks tested; the CPU time of the record is not measured yet.
      - open, listed
    * - R11
-     - bias_error_pct 0.65 to 0.92%, 0.45 to 0.79% and 1.75 to 3.12% over 1.71, 1.8 and 1.89 V
-       with the one code picked at 27 C and 1.8 V.
+     - bias_error_pct at most 0.88%, 0.79% and 3.13% over 1.71, 1.8 and 1.89 V with the one
+       code picked at 27 C and 1.8 V.
      - fixed
    * - R12
      - Spread 1.39 with the four crossings and three sigma of mismatch (runs/bias_spread.md);
-       bias_trim_crossed at most 2.24% at ss_low_r and ff_high_r.
+       bias_trim_crossed met at ss_low_r and ff_high_r.
      - fixed
    * - R13
-     - Corners within 3.12% on the amplifiers' own sources. In 16 mismatch samples the front
-       amplifier's output stage reaches 11.5% at tt, through its common-mode loop; tails and
-       Miller sources stay within 3.3%.
-     - open, listed
+     - Read at the amplifiers' own sources: corners within 3.13%, and at most 4.03% in 16
+       mismatch samples at tt, after the front amplifier's bias chain was matched to its
+       sources and its common-mode detector got a mirror load.
+     - fixed
    * - R14
      - Largest step 2.9% and rounding 1.44% from the measured spread.
      - covered
