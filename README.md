@@ -30,7 +30,7 @@ vrefp, vrefn --> ref_ladder --> comparator thresholds
 
 Every leaf block is a transistor-level first cut on the SKY130 kit. The table below gives the
 figures of the block benches, all from the schematic, from the whole `.ci/run` on a clean clone
-of this commit's parent on 2026-12-22 (the sign-off of signoff/drumlin.toml and
+of commit 88e7360 on 2026-12-22 (the sign-off of signoff/drumlin.toml and
 signoff/crossings.toml at tt, ss_cold and ff_hot). The converter is not assembled into a
 converting bench yet, so the rows that need it, the model and the noise estimate stand open in
 signoff/pending with their reasons.
