@@ -31,6 +31,8 @@ xmr2p2   raw2        feedback1   raw2_s1     vddd  sky130_fd_pr__pfet_01v8      
 * ------------------------------------------------------------------------------
 * Phase 1
 * ------------------------------------------------------------------------------
+* Gates are near minimum size with the PMOS about twice the NMOS. The phase drivers
+* (3 um and 7 um) carry the switch gates of a stage pair.
 * early phase
 xma1n    raw1b       raw1        vssd        vssd  sky130_fd_pr__nfet_01v8      w=0.5    l=0.15  nf=1   ad=0.145    as=0.145    pd=1.58     ps=1.58
 xma1p    raw1b       raw1        vddd        vddd  sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1   ad=0.29     as=0.29     pd=2.58     ps=2.58

@@ -103,6 +103,7 @@ xmzerop3 zero    splitl  vddd    vddd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  
 * ------------------------------------------------------------------------------
 * Switch drivers
 * ------------------------------------------------------------------------------
+* twice the gate size, for the DAC switch gates of a stage-1 MDAC
 xmspn    sp      plus    vssd    vssd  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmspp    sp      plus    vddd    vddd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmspbn   spb     sp      vssd    vssd  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58

@@ -5,7 +5,7 @@
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
-xmenp    enable     pd      vdda  vdda  sky130_fd_pr__pfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmenp    enable     pd      vdda  vdda  sky130_fd_pr__pfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ logic size; power-down is static
 xmenn    enable     pd      vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xmoffib  ib         enable  vdda  vdda  sky130_fd_pr__pfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmoffld  load_gate  enable  vdda  vdda  sky130_fd_pr__pfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -21,27 +21,27 @@ xmoffgn  gate_n     pd      vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.15  
 * ------------------------------------------------------------------------------
 xmref    reference       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=40    l=2    nf=4  ad=11.6     as=11.6     pd=42.32  ps=42.32  $ one unit, 10 uA; every ib mirror is L = 2 for output resistance and matching
 xmrefc   ib              replica         reference    reference    sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.5  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32  $ in triode, so the reference drain sits just above ib
-xmrsrc   replica_top     ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=160    l=2    nf=16  ad=46.4    as=46.4    pd=169.28  ps=169.28
+xmrsrc   replica_top     ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=160    l=2    nf=16  ad=46.4    as=46.4    pd=169.28  ps=169.28   $ four units feed the 40 uA replica branch
 * The replica drain is lifted to the output common mode by xrrls, so that xmrep and
 * xmonp work at the same drain voltage. xmrsad returns the 2 uA that xmrls draws.
-xmrsft   replica_drain   replica         replica_top  replica_top  sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.5  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32
+xmrsft   replica_drain   replica         replica_top  replica_top  sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.5  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32   $ cascode of the replica branch
 xmrep    replica_drain   replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=10     l=1    nf=2  ad=2.9    as=2.9    pd=11.16  ps=11.16  $ 1:2.5 copy of the output device at 40 uA
 xmrsad   replica_drain   ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=8     l=2    nf=1  ad=2.32    as=2.32    pd=16.58  ps=16.58  $ returns the shift current
 xmrls    replica         replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=1    nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58   $ 2 uA
 xrrls    replica_drain   replica         vssa         sky130_fd_pr__res_high_po  w=0.35  l=131                                                            $ 0.25 V at 2 uA
-xcrls    replica_drain   replica         sky130_fd_pr__cap_mim_m3_1  w=15  l=15
-xmcnsrc  cascode_n       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=20    l=2    nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16
-xmcnd    cascode_n       cascode_n       vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=2    nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58
-xmlrn    load_reference  replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=1.25  l=1    nf=1  ad=0.3625  as=0.3625  pd=3.08   ps=3.08
-xmlrd    load_reference  load_reference  vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=3     l=1    nf=1  ad=0.87    as=0.87    pd=6.58   ps=6.58
+xcrls    replica_drain   replica         sky130_fd_pr__cap_mim_m3_1  w=15  l=15   $ bypasses the level-shift resistor at the loop frequencies
+xmcnsrc  cascode_n       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=20    l=2    nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ half a unit, 5 uA for the cascode gate diode
+xmcnd    cascode_n       cascode_n       vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=2    nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58   $ narrow and long, so the gate sits a vdsat over the fold nodes
+xmlrn    load_reference  replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=1.25  l=1    nf=1  ad=0.3625  as=0.3625  pd=3.08   ps=3.08   $ 1:20 of the output device, a reference for the CMFB load gate
+xmlrd    load_reference  load_reference  vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=3     l=1    nf=1  ad=0.87    as=0.87    pd=6.58   ps=6.58   $ diode copy of the output loads at the same current density
 
 * ------------------------------------------------------------------------------
 * Preamplifier A
 * ------------------------------------------------------------------------------
-xmatail  tail_a   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=160  l=2    nf=16  ad=46.4  as=46.4  pd=169.28  ps=169.28
+xmatail  tail_a   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=160  l=2    nf=16  ad=46.4  as=46.4  pd=169.28  ps=169.28   $ four units, 40 uA; 320 um2 for about 1% sigma against xmref
 xradg1   tail_a   source_a1  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2                                                      $ degeneration: slew into Cc keeps up with the crossover
 xradg2   tail_a   source_a2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2
-xmain1   fold_a1  vgap       source_a1  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xmain1   fold_a1  vgap       source_a1  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64   $ 20 uA each; wide for a high gm/Id, which leaves the tail its headroom at ss_cold
 xmain2   fold_a2  vgan       source_a2  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 * sinks of eight equal units a side
 xmask1a  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -60,17 +60,17 @@ xmask2e  fold_a2  control_a  vssa       vssa                       sky130_fd_pr_
 xmask2f  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmask2g  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmask2h  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmanc1   out_an   cascode_n  fold_a1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmanc1   out_an   cascode_n  fold_a1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ cascode at the fold, 1 um for output resistance
 xmanc2   out_ap   cascode_n  fold_a2    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmapc1   out_an   replica    load_a1    load_a1                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32  $ 1 um: output resistance for 80 dB at 105 C
 xmapc2   out_ap   replica    load_a2    load_a2                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
-xmald1   load_a1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xmald1   load_a1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64   $ two units, 20 uA a side into the output branch
 xmald2   load_a2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 
 * output common mode against the replica
-xmacs1  common_a1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ half of 5 uA a side sets the sinks to 40 uA at balance
+xmacs1  common_a1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ 5 uA a side for the common-mode pairs
 xmacs2  common_a2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16
-xmacm1  dump_a     out_ap     common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
+xmacm1  dump_a     out_ap     common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64   $ 64 um2 a device: pair offset under 1% of the output current
 xmacm2  control_a  replica    common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
 xmacm3  dump_a     out_an     common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
 xmacm4  control_a  replica    common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
@@ -82,7 +82,7 @@ xracz   control_a  zero_a     vssa       sky130_fd_pr__res_high_po  w=0.35  l=6.
 xcacz   zero_a     vssa         sky130_fd_pr__cap_mim_m3_1  w=54  l=54                                                                       $ 5.8 pF, zero near 4.5 MHz
 
 * auto-zero, open from the early phase
-xmazn1  vgap  p1e   out_an  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmazn1  vgap  p1e   out_an  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ auto-zero switch, small to limit charge injection
 xmazp1  vgap  p1eb  out_an  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmazn2  vgan  p1e   out_ap  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmazp2  vgan  p1eb  out_ap  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -96,7 +96,7 @@ xmarp1  stack_a  p1b      vdda     vdda    sky130_fd_pr__pfet_01v8      w=2    l
 xmarp2  reset_a  delay_a  stack_a  vdda    sky130_fd_pr__pfet_01v8      w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmarn1  reset_a  p1b      vssa     vssa    sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xmarn2  reset_a  delay_a  vssa     vssa    sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
-xmash   vgap     reset_a  vgan     vssa    sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmash   vgap     reset_a  vgan     vssa    sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ shorts the top plates while the reset lasts
 
 * reset length, 10 ns at tt and 20 ns at ss_cold
 xradl  vdda     pull_a  vssa                        sky130_fd_pr__res_high_po  w=0.35  l=80
@@ -105,10 +105,10 @@ xcadl  delay_a  vssa    sky130_fd_pr__cap_mim_m3_1  w=8                        l
 * ------------------------------------------------------------------------------
 * Preamplifier B
 * ------------------------------------------------------------------------------
-xmbtail  tail_b   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=160  l=2    nf=16  ad=46.4  as=46.4  pd=169.28  ps=169.28
+xmbtail  tail_b   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=160  l=2    nf=16  ad=46.4  as=46.4  pd=169.28  ps=169.28   $ four units, 40 uA; 320 um2 for about 1% sigma against xmref
 xrbdg1   tail_b   source_b1  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2                                                      $ degeneration: slew into Cc keeps up with the crossover
 xrbdg2   tail_b   source_b2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2
-xmbin1   fold_b1  vgbp       source_b1  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xmbin1   fold_b1  vgbp       source_b1  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64   $ 20 uA each; wide for a high gm/Id, which leaves the tail its headroom at ss_cold
 xmbin2   fold_b2  vgbn       source_b2  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 * sinks of eight equal units a side
 xmbsk1a  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -127,17 +127,17 @@ xmbsk2e  fold_b2  control_b  vssa       vssa                       sky130_fd_pr_
 xmbsk2f  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmbsk2g  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmbsk2h  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbnc1   out_bn   cascode_n  fold_b1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmbnc1   out_bn   cascode_n  fold_b1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ cascode at the fold, 1 um for output resistance
 xmbnc2   out_bp   cascode_n  fold_b2    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmbpc1   out_bn   replica    load_b1    load_b1                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32  $ 1 um: output resistance for 80 dB at 105 C
 xmbpc2   out_bp   replica    load_b2    load_b2                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
-xmbld1   load_b1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+xmbld1   load_b1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64   $ two units, 20 uA a side into the output branch
 xmbld2   load_b2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 
 * output common mode against the replica
-xmbcs1  common_b1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ half of 5 uA a side sets the sinks to 40 uA at balance
+xmbcs1  common_b1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ 5 uA a side for the common-mode pairs
 xmbcs2  common_b2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16
-xmbcm1  dump_b     out_bp     common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
+xmbcm1  dump_b     out_bp     common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64   $ 64 um2 a device: pair offset under 1% of the output current
 xmbcm2  control_b  replica    common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
 xmbcm3  dump_b     out_bn     common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
 xmbcm4  control_b  replica    common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
@@ -149,7 +149,7 @@ xrbcz   control_b  zero_b     vssa       sky130_fd_pr__res_high_po  w=0.35  l=6.
 xcbcz   zero_b     vssa         sky130_fd_pr__cap_mim_m3_1  w=54  l=54                                                                       $ 5.8 pF, zero near 4.5 MHz
 
 * auto-zero, open from the early phase
-xmbzn1  vgbp  p2e   out_bn  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbzn1  vgbp  p2e   out_bn  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ auto-zero switch, small to limit charge injection
 xmbzp1  vgbp  p2eb  out_bn  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmbzn2  vgbn  p2e   out_bp  vssa  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmbzp2  vgbn  p2eb  out_bp  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.35  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -163,7 +163,7 @@ xmbrp1  stack_b  p2b      vdda     vdda    sky130_fd_pr__pfet_01v8      w=2    l
 xmbrp2  reset_b  delay_b  stack_b  vdda    sky130_fd_pr__pfet_01v8      w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58
 xmbrn1  reset_b  p2b      vssa     vssa    sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xmbrn2  reset_b  delay_b  vssa     vssa    sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
-xmbsh   vgbp     reset_b  vgbn     vssa    sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
+xmbsh   vgbp     reset_b  vgbn     vssa    sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ shorts the top plates while the reset lasts
 
 * reset length, 10 ns at tt and 20 ns at ss_cold
 xrbdl  vdda     pull_b  vssa                        sky130_fd_pr__res_high_po  w=0.35  l=80
@@ -172,7 +172,7 @@ xcbdl  delay_b  vssa    sky130_fd_pr__cap_mim_m3_1  w=8                        l
 * ------------------------------------------------------------------------------
 * Preamplifier selection
 * ------------------------------------------------------------------------------
-xms1np  gate_p  p2   out_ap  vssa  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
+xms1np  gate_p  p2   out_ap  vssa  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58   $ selection switch into the output device gate, no DC current
 xms1pp  gate_p  p2b  out_ap  vdda  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
 xms1nn  gate_n  p2   out_an  vssa  sky130_fd_pr__nfet_01v8_lvt  w=3  l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
 xms1pn  gate_n  p2b  out_an  vdda  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=1  ad=1.74  as=1.74  pd=12.58  ps=12.58
@@ -184,25 +184,25 @@ xms2pn  gate_n  p1b  out_bn  vdda  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-xmonp  outp    gate_p     vssa                        vssa                       sky130_fd_pr__nfet_01v8_lvt  w=25  l=1  nf=5  ad=7.25   as=7.25   pd=27.9   ps=27.9
+xmonp  outp    gate_p     vssa                        vssa                       sky130_fd_pr__nfet_01v8_lvt  w=25  l=1  nf=5  ad=7.25   as=7.25   pd=27.9   ps=27.9   $ 100 uA a side at tt, gm for the 25 MHz loop crossover
 xmonn  outn    gate_n     vssa                        vssa                       sky130_fd_pr__nfet_01v8_lvt  w=25  l=1  nf=5  ad=7.25   as=7.25   pd=27.9   ps=27.9
 xmopp  outp    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=144  l=2  nf=16  ad=41.76  as=41.76  pd=153.28  ps=153.28  $ 2 um: output-stage gain at ff and 105 C
 xmopn  outn    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=144  l=2  nf=16  ad=41.76  as=41.76  pd=153.28  ps=153.28
-xrzp   outp    zero_p     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=4
+xrzp   outp    zero_p     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=4   $ about 3.7 kohm, moves the right-half-plane zero past crossover
 xrzn   outn    zero_n     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=4
-xccp   zero_p  gate_p     sky130_fd_pr__cap_mim_m3_1  w=11                       l=11
+xccp   zero_p  gate_p     sky130_fd_pr__cap_mim_m3_1  w=11                       l=11   $ 0.24 pF Miller capacitor, sets the margin of both stages
 xccn   zero_n  gate_n     sky130_fd_pr__cap_mim_m3_1  w=11                       l=11
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback
 * ------------------------------------------------------------------------------
-xcmp  outp  load_gate  sky130_fd_pr__cap_mim_m3_1  w=8.6  l=8.6
+xcmp  outp  load_gate  sky130_fd_pr__cap_mim_m3_1  w=8.6  l=8.6   $ CMFB sense, about a tenth of the stage load
 xcmn  outn  load_gate  sky130_fd_pr__cap_mim_m3_1  w=8.6  l=8.6
 
 * refresh capacitors, set 1
-xcsp1   sense_p1  drive_1  sky130_fd_pr__cap_mim_m3_1  w=5   l=5
+xcsp1   sense_p1  drive_1  sky130_fd_pr__cap_mim_m3_1  w=5   l=5   $ refresh capacitor, a third of the sense capacitor
 xcsn1   sense_n1  drive_1  sky130_fd_pr__cap_mim_m3_1  w=5   l=5
-xmrnp1  sense_p1  p1       vcm                         vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xmrnp1  sense_p1  p1       vcm                         vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ CMFB refresh switch at the smallest size
 xmrpp1  sense_p1  p1b      vcm                         vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmrnn1  sense_n1  p1       vcm                         vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xmrpn1  sense_n1  p1b      vcm                         vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -210,7 +210,7 @@ xmtnp1  sense_p1  p2       outp                        vssa  sky130_fd_pr__nfet_
 xmtpp1  sense_p1  p2b      outp                        vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmtnn1  sense_n1  p2       outn                        vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xmtpn1  sense_n1  p2b      outn                        vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
-xmrd1   drive_1   p1b      load_reference              vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmrd1   drive_1   p1b      load_reference              vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ CMFB refresh switch at the smallest size
 xmtd1   drive_1   p2b      load_gate                   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * refresh capacitors, set 2

@@ -27,7 +27,7 @@ xbfn  vdda vssa inn bfn ps psb  bootswitch  w={wb}  wc={wbc}
 * ------------------------------------------------------------------------------
 * Feedback, Cf bottom plate to the output while pa
 * ------------------------------------------------------------------------------
-xmfp1  outp  pa   bfp  vssa  sky130_fd_pr__nfet_01v8_lvt  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
+xmfp1  outp  pa   bfp  vssa  sky130_fd_pr__nfet_01v8_lvt  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}   $ wn/wp from the stage: on-resistance under the switch rows at ss_cold
 xmfp2  outp  pab  bfp  vdda  sky130_fd_pr__pfet_01v8_lvt  w={wp}  l=0.35  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
 xmfn1  outn  pa   bfn  vssa  sky130_fd_pr__nfet_01v8_lvt  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
 xmfn2  outn  pab  bfn  vdda  sky130_fd_pr__pfet_01v8_lvt  w={wp}  l=0.35  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
@@ -36,13 +36,13 @@ xmfn2  outn  pab  bfn  vdda  sky130_fd_pr__pfet_01v8_lvt  w={wp}  l=0.35  ad={wp
 * DAC, Cs bottom plate to vrefp, vcm or vrefn
 * ------------------------------------------------------------------------------
 * single devices to the references, lvt for 0.3 V of overdrive at ss_cold
-xmdp1  bsp  spb  vrefp  vdda  sky130_fd_pr__pfet_01v8_lvt  w={2.5*wr}  l=0.35  ad={wr*0.725}  as={wr*0.725}  pd={5*wr+0.58}  ps={5*wr+0.58}
-xmdp2  bsp  sn   vrefn  vssa  sky130_fd_pr__nfet_01v8_lvt  w={wr}      l=0.15  ad={wr*0.29}   as={wr*0.29}   pd={2*wr+0.58}  ps={2*wr+0.58}
+xmdp1  bsp  spb  vrefp  vdda  sky130_fd_pr__pfet_01v8_lvt  w={2.5*wr}  l=0.35  ad={wr*0.725}  as={wr*0.725}  pd={5*wr+0.58}  ps={5*wr+0.58}   $ wr from the stage: vrefp switch at 0.3 V or more of overdrive
+xmdp2  bsp  sn   vrefn  vssa  sky130_fd_pr__nfet_01v8_lvt  w={wr}      l=0.15  ad={wr*0.29}   as={wr*0.29}   pd={2*wr+0.58}  ps={2*wr+0.58}   $ wr from the stage: vrefn switch at 0.3 V or more of overdrive
 xmdn1  bsn  sp   vrefn  vssa  sky130_fd_pr__nfet_01v8_lvt  w={wr}      l=0.15  ad={wr*0.29}   as={wr*0.29}   pd={2*wr+0.58}  ps={2*wr+0.58}
 xmdn2  bsn  snb  vrefp  vdda  sky130_fd_pr__pfet_01v8_lvt  w={2.5*wr}  l=0.35  ad={wr*0.725}  as={wr*0.725}  pd={5*wr+0.58}  ps={5*wr+0.58}
 
 * midscale
-xmdp3  bsp  sz   vcm    vssa  sky130_fd_pr__nfet_01v8_lvt  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
+xmdp3  bsp  sz   vcm    vssa  sky130_fd_pr__nfet_01v8_lvt  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}   $ vcm switch, the feedback switch size
 xmdp4  bsp  szb  vcm    vdda  sky130_fd_pr__pfet_01v8_lvt  w={wp}  l=0.35  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}
 xmdn3  bsn  sz   vcm    vssa  sky130_fd_pr__nfet_01v8_lvt  w={wn}  l=0.15  ad={wn*0.29}  as={wn*0.29}  pd={2*wn+0.58}  ps={2*wn+0.58}
 xmdn4  bsn  szb  vcm    vdda  sky130_fd_pr__pfet_01v8_lvt  w={wp}  l=0.35  ad={wp*0.29}  as={wp*0.29}  pd={2*wp+0.58}  ps={2*wp+0.58}

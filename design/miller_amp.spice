@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
-xmpdn     pdb     pd      vssa    vssa    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmpdn     pdb     pd      vssa    vssa    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42   $ logic size; power-down is static
 xmpdp     pdb     pd      vdda    vdda    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmiboff   ib      pdb     vdda    vdda    sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmnboff   nbias   pd      vssa    vssa    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
@@ -39,19 +39,19 @@ xmreplsrc vcm     ib      vdda    vdda    sky130_fd_pr__pfet_01v8_lvt  w=6   l=6
 * gate-source voltage over process and temperature, so the tail keeps its headroom.
 * The replica source sits on vcm and its drain on vcmin, so the tail drain settles at vcm.
 * xmreplsrc feeds it the current that xmreplsnk takes, and vcm sees only their mismatch.
-xmnbias   nbias   nbias   vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmnbias   nbias   nbias   vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ matches xmreplsnk, sets the replica current
 xmreplica vcmin   vcmin   vcm     vcm     sky130_fd_pr__pfet_01v8_lvt  w=20  l=1  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ an input device at its own current
-xmreplsnk vcmin   nbias   vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58
-xcvcmin   vcmin   vssa    sky130_fd_pr__cap_mim_m3_1  w=12  l=12
+xmreplsnk vcmin   nbias   vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=4   l=2  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ same size as xmnbias, so the replica runs at its own current
+xcvcmin   vcmin   vssa    sky130_fd_pr__cap_mim_m3_1  w=12  l=12   $ holds vcmin steady against the top-plate switching
 
 * ------------------------------------------------------------------------------
 * Input select and top-plate switches
 * ------------------------------------------------------------------------------
-xmselap   gp      p2      vgap    vssa    sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmselap   gp      p2      vgap    vssa    sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ input select into the input pair gates
 xmselan   gn      p2      vgan    vssa    sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmselbp   gp      p1      vgbp    vssa    sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmselbn   gn      p1      vgbn    vssa    sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmtopap   vgap    p1e     vcmin   vssa    sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmtopap   vgap    p1e     vcmin   vssa    sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ top-plate reset, small to limit charge injection
 xmtopan   vgan    p1e     vcmin   vssa    sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmtopbp   vgbp    p2e     vcmin   vssa    sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmtopbn   vgbn    p2e     vcmin   vssa    sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -71,7 +71,7 @@ xmcrossn  xn      xp      vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=1.66  l
 * ------------------------------------------------------------------------------
 xmoutp    outp    xp      vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=17   l=2  ad=4.93  as=4.93  pd=34.58  ps=34.58   $ 30 of the 40 uA; the narrow loads run at a higher threshold
 xmoutn    outn    xn      vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=17   l=2  ad=4.93  as=4.93  pd=34.58  ps=34.58
-xmcmp     outp    cmfb    vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=8    l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmcmp     outp    cmfb    vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=8    l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ CMFB device, the last 10 uA of the 40 uA output current
 xmcmn     outn    cmfb    vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=8    l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xrzp      xp      zp      vssa    sky130_fd_pr__res_high_po  w=1.41  l=18.5   $ about 4.3 kohm: zero in the left half plane, 61 to 70 degrees over the corners
 xrzn      xn      zn      vssa    sky130_fd_pr__res_high_po  w=1.41  l=18.5
@@ -84,13 +84,13 @@ xccn      zn      outn    sky130_fd_pr__cap_mim_m3_1  w=11.5  l=11.5
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ------------------------------------------------------------------------------
-xcsensep  outp    cmfb    sky130_fd_pr__cap_mim_m3_1  w=5  l=5
+xcsensep  outp    cmfb    sky130_fd_pr__cap_mim_m3_1  w=5  l=5   $ CMFB sense, about a tenth of the stage load
 xcsensen  outn    cmfb    sky130_fd_pr__cap_mim_m3_1  w=5  l=5
 
 * set one: refreshed in p1, on the output in p2
-xc1p      l1p     r1p     sky130_fd_pr__cap_mim_m3_1  w=3.5  l=3.5
+xc1p      l1p     r1p     sky130_fd_pr__cap_mim_m3_1  w=3.5  l=3.5   $ refresh capacitor, half of the sense capacitor
 xc1n      l1n     r1n     sky130_fd_pr__cap_mim_m3_1  w=3.5  l=3.5
-xm1lpn    l1p     p1      vcm     vssa    sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
+xm1lpn    l1p     p1      vcm     vssa    sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58   $ CMFB refresh switch at the smallest size
 xm1lpp    l1p     p1b     vcm     vdda    sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xm1lnn    l1n     p1      vcm     vssa    sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
 xm1lnp    l1n     p1b     vcm     vdda    sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -106,7 +106,7 @@ xm1fn     r1n     p2      cmfb    vssa    sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=
 * set two: refreshed in p2, on the output in p1
 xc2p      l2p     r2p     sky130_fd_pr__cap_mim_m3_1  w=3.5  l=3.5
 xc2n      l2n     r2n     sky130_fd_pr__cap_mim_m3_1  w=3.5  l=3.5
-xm2lpn    l2p     p2      vcm     vssa    sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
+xm2lpn    l2p     p2      vcm     vssa    sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58   $ CMFB refresh switch at the smallest size
 xm2lpp    l2p     p2b     vcm     vdda    sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xm2lnn    l2n     p2      vcm     vssa    sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58  ps=1.58
 xm2lnp    l2n     p2b     vcm     vdda    sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58

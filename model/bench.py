@@ -15,6 +15,14 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_SUPPLY = 1.8    # V, production test supply
 TRIM_TEMP = 27.0     # C
 
+# references and common mode from the bench, each through 5 ohm
+REFERENCE_SOURCES = """vrefps  vrefp_s  0  1.3
+rrefp   vrefp_s  vrefp  5
+vrefns  vrefn_s  0  0.5
+rrefn   vrefn_s  vrefn  5
+vcms    vcm_s    0  0.9
+rcm     vcm_s    vcm  5"""
+
 # trim word as a tester drives it, each bit through 1 kohm
 TRIM_SOURCES = "\n".join(f"vtrim{bit}  trim{bit}_s  0  0\nrtrim{bit}  trim{bit}_s  trim{bit}  1k"
                          for bit in (3, 2, 1, 0))

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from . import measure, trim
-from .bench import ROOT, Corner, figure, fail, run_corner, trim_part
+from .bench import REFERENCE_SOURCES, ROOT, Corner, figure, fail, run_corner, trim_part
 from .spice import Session, SimulationError
 
 # ------------------------------------------------------------------------------
@@ -57,12 +57,7 @@ vsupa  vdda_s  0  {vdd}
 rsupa  vdda_s  vdda  0.2
 vsupd  vddd_s  0  {vdd}
 rsupd  vddd_s  vddd  0.2
-vrefps vrefp_s 0  1.3
-rrefp  vrefp_s vrefp  5
-vrefns vrefn_s 0  0.5
-rrefn  vrefn_s vrefn  5
-vcms   vcm_s   0  0.9
-rcm    vcm_s   vcm  5
+{REFERENCE_SOURCES}
 viref  iref_s  0  {vdd}
 iiref  iref_s  iref  10u
 vmon   mon  0  0.9

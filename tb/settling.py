@@ -8,7 +8,7 @@ import resource
 import numpy as np
 
 from model import trim
-from model.bench import TRIM_SOURCES, Corner, fail, figure, run_corner, trim_part
+from model.bench import REFERENCE_SOURCES, TRIM_SOURCES, Corner, fail, figure, run_corner, trim_part
 from model.spice import SimulationError
 from tb.stability import SteadySession
 
@@ -110,12 +110,7 @@ def deck_text(corner):
 vamp    vdda_amp  0  {vdd}
 vsupa   vdda      0  {vdd}
 vsupd   vddd      0  {vdd}
-vrefps  vrefp_s   0  1.3
-rrefp   vrefp_s   vrefp  5
-vrefns  vrefn_s   0  0.5
-rrefn   vrefn_s   vrefn  5
-vcms    vcm_s     0  0.9
-rcm     vcm_s     vcm  5
+{REFERENCE_SOURCES}
 vgcm    vg3_s     0  0.9
 iiref   vdda      iref  10u
 vmon    mon_s     0  0.9

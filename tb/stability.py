@@ -8,7 +8,7 @@ import resource
 import numpy as np
 
 from model import trim
-from model.bench import FALLBACK, TRIM_SOURCES, Corner, fail, figure, run_corner, trim_part
+from model.bench import FALLBACK, REFERENCE_SOURCES, TRIM_SOURCES, Corner, fail, figure, run_corner, trim_part
 from model.spice import Session, SimulationError
 
 # ------------------------------------------------------------------------------
@@ -352,12 +352,7 @@ def deck_text(corner, part):
 * Supplies, references and bias
 * ------------------------------------------------------------------------------
 vsup    vdda     0  {vdd}
-vrefps  vrefp_s  0  1.3
-rrefp   vrefp_s  vrefp  5
-vrefns  vrefn_s  0  0.5
-rrefn   vrefn_s  vrefn  5
-vcms    vcm_s    0  0.9
-rcm     vcm_s    vcm  5
+{REFERENCE_SOURCES}
 vpd     pd       0  0
 iiref   vdda     iref  10u
 vmon    mon_s    0  0.9
