@@ -11,7 +11,7 @@ module align #(
     input  logic       pd,
     input  logic [5:0] dh,     // stage i high comparator in dh[i-1]
     input  logic [5:0] dl,     // stage i low comparator in dl[i-1]
-    input  logic [2:0] flash,  // flash thermometer, +0.4 V / 0 / -0.4 V
+    input  logic [2:0] flash,  // flash thermometer: [0] top (fhi), [1] middle (fmid), [2] bottom (flo)
     output logic [7:0] code,
     output logic       valid
 );

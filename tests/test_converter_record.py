@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from model import converter, measure
+from model import measure
+from tb import converter
 
 VDD = 1.8
 T = converter.PERIOD

@@ -10,9 +10,9 @@ import sys
 
 import numpy as np
 
-from . import measure, trim
-from .bench import REFERENCE_SOURCES, ROOT, Corner, figure, fail, run_corner, trim_part
-from .spice import Session, SimulationError
+from model import measure, trim
+from model.bench import REFERENCE_SOURCES, ROOT, Corner, figure, fail, run_corner, trim_part
+from model.spice import Session, SimulationError
 
 # ------------------------------------------------------------------------------
 # Record
@@ -93,16 +93,22 @@ xcore vdda 0 vddd 0 inp inn vrefp vrefn vcm iref clk pd trim3 trim2 trim1 trim0 
 """
 
 
+# Inputs of rtl/align.sv in port order. d_cosim under Icarus takes each vector port most
+# significant bit first: the first node given to dh[5:0] goes to dh[5], which is stage 6.
+LOGIC_INPUTS = ["clk", "pd", *(f"dh{stage}" for stage in range(6, 0, -1)),
+                *(f"dl{stage}" for stage in range(6, 0, -1)), "flo", "fmid", "fhi"]
+LOGIC_OUTPUTS = CODE + ["valid"]          # code[7] first, then valid
+
+
 def logic_text(vdd, vvp):
     """Bridges and the alignment logic, last in the deck so that the analog devices keep their draws."""
-    bridge_in = " ".join(["clk", "pd"] + [f"dh{i}" for i in range(1, 7)] + [f"dl{i}" for i in range(1, 7)] + FLASH)
-    digital = " ".join(f"b_{name}" for name in bridge_in.split())
-    outputs = " ".join(f"b_{name}" for name in CODE + ["valid"])
-    return f"""abridge [{bridge_in}] [{digital}] tologic
+    digital = " ".join(f"b_{name}" for name in LOGIC_INPUTS)
+    outputs = " ".join(f"b_{name}" for name in LOGIC_OUTPUTS)
+    return f"""abridge [{" ".join(LOGIC_INPUTS)}] [{digital}] tologic
 .model tologic adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g})
 alogic [{digital}] [{outputs}] align
 .model align d_cosim simulation="ivlng" sim_args=["{vvp}"]
-aout [{outputs}] [{" ".join(CODE + ["valid"])}] toanalog
+aout [{outputs}] [{" ".join(LOGIC_OUTPUTS)}] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g})
 """
 

@@ -70,7 +70,7 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/
 
 Two commands set up a fresh machine of this kind and run the work. The first runs the main job,
 the whole sign-off of every bench at every corner, which ends in SIGNOFF OPEN while rows stand in
-signoff/pending. The second passes the tests. The converter bench (`python3 -m model.converter`)
+signoff/pending. The second passes the tests. The converter bench (`python3 -m tb.converter`)
 joins the sign-off once its runs finish inside their time-out.
 
 ```
@@ -87,10 +87,10 @@ corner, and CI runs `.ci/run`.
 | Folder | Contents |
 |---|---|
 | design/ | One subcircuit a file, and the netlists above them (pair12, pair_miller, adc_core) |
-| tb/ | Plain ngspice benches and the command benches (settling, stability, trim, startup) |
-| model/ | Trim procedure, measurements, bench set-up and the converter bench |
+| tb/ | Plain ngspice benches and the command benches (settling, stability, trim, startup, converter) |
+| model/ | Trim procedure, measurements and bench set-up |
 | rtl/ | align.sv, digit alignment, correction, output register and wake-up |
 | signoff/ | Configurations, the copy of the locked limits, and the open items |
-| tests/ | Tests of the measurements, the trim procedure and the record checks |
+| tests/ | Tests of the measurements, the trim procedure, the record checks and the bridged logic |
 | doc/ | Design review table and design failure notes |
 | runs/ | Generated records of runs made outside CI, each naming its generator |
