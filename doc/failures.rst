@@ -13,16 +13,33 @@ still open. The bench and corner that showed it are named.
 
 1.1 Icarus under d_cosim runs once per process
    An ngspice session that holds the alignment logic under d_cosim refuses every analysis after
-   its first ("This VVP simulation has already run and can not be reused"), while the trim
-   procedure needs sixteen operating points before the record. The trim and the aperture run are
-   therefore made in one process without the logic, and the record runs in a process of its own
-   with the same seed, so that the analog devices keep their mismatch draws. model/spice.py
-   treats the message as fatal.
+   its first ("This VVP simulation has already run and can not be reused"), and the logic's
+   outputs stay at 0, so valid never rises. The first converter bench ran sixteen trim operating
+   points and the aperture transient before the record in one session. The trim now runs in the
+   bench's own process on a deck without the logic, the aperture ramps are folded into the
+   record's transient ahead of the sine, and the record is the first and only analysis of a
+   process of its own, with the same seed so that the analog devices keep their mismatch draws.
+   model/spice.py treats the message as fatal.
 
 1.2 One strobe for two comparators
    The shared comparators are strobed at the end of p1 for the odd stage and at the end of p2
    for the even stage, while each decision latch takes one strobe. The clock generator now gives
    st1, st2 and their union st, which strobes the comparators.
+
+1.3 Digit bridges in the wrong bit order
+   d_cosim under Icarus gives each vector port its bridge nodes most significant bit first, so
+   the bench's order dh1 to dh6 put stage 1's digit at the weight of stage 6. A run with only
+   dl1 changed gave code 130 where 192 was due. The bridges now list stage 6 first, and
+   tests/test_logic_bridge.py runs the bridged logic in ngspice with three known digit and flash
+   patterns and checks each code.
+
+1.4 Trim operating points that stall
+   On the whole converter each trim operating point needs gmin stepping and takes 5 to 10 s with
+   KLU, and at code 2 (tt) one stalled for more than two minutes. The converter bench now trims
+   the way a tester does: the clock is stopped, the word steps through the sixteen codes in one
+   transient, 1 us a code, and mon is read at the end of each dwell. A reading that still moves
+   by more than 0.3% over the last 0.3 us fails the bench. The trim takes about 97 CPU-s at tt,
+   64 s of it reading the netlist, and picks code 7 at tt and 13 at ss_cold, as the block benches do.
 
 2 Front amplifier
 -----------------

@@ -1,8 +1,9 @@
 # ==============================================================================
-# converter.py : whole-converter bench, trim, aperture run and sine record
+# converter.py : whole-converter bench, trim, aperture ramps and sine record
 # ==============================================================================
-"""Converter bench: trims the part, measures the aperture delay, converts a coherent sine."""
+"""Converter bench: trims the part, then converts aperture ramps and a coherent sine in one record."""
 
+import argparse
 import math
 import resource
 import subprocess
@@ -11,44 +12,115 @@ import sys
 import numpy as np
 
 from model import measure, trim
-from model.bench import REFERENCE_SOURCES, ROOT, Corner, figure, fail, run_corner, trim_part
+from model.bench import REFERENCE_SOURCES, ROOT, TRIM_SUPPLY, TRIM_TEMP, Corner, figure, fail
 from model.spice import Session, SimulationError
 
 # ------------------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------------------
-PERIOD = 200e-9
-SAMPLES = 64
-CYCLES = 13
-F_IN = CYCLES / SAMPLES / PERIOD          # 1.015625 MHz
-AMPLITUDE = 0.8 * 10 ** (-0.5 / 20)       # V peak differential, -0.5 dBFS
-PD_HIGH = 0.4e-6
+PERIOD      = 200e-9
+SAMPLES     = 64
+CYCLES      = 13
+F_IN        = CYCLES / SAMPLES / PERIOD          # 1.015625 MHz
+AMPLITUDE   = 0.8 * 10 ** (-0.5 / 20)            # V peak differential, -0.5 dBFS
+PD_HIGH     = 0.4e-6
 WAKE_CYCLES = 32
-LATENCY = 4                               # rising edges from a sample's p1 to its code
-STOP = PD_HIGH + (WAKE_CYCLES + LATENCY + SAMPLES + 1) * PERIOD
+LATENCY     = 4                                  # rising edges from a sample's p1 to its code
+STOP        = PD_HIGH + (WAKE_CYCLES + LATENCY + SAMPLES + 1) * PERIOD
 SOURCE_OHMS = 50.0
+STEP        = 1e-9                               # tran TSTEP, which also caps the time step
 
-# Aperture run: (level V, slope V/s) at successive stage-1 sampling edges
-APERTURE_CYCLES = 3
+# Aperture ramps, one at each of six stage-1 sampling edges during the wake-up cycles, once the
+# bias has settled (start-up is at most 3 us); (level V, slope V/s) differential.
+APERTURE_FIRST  = 18                             # cycles after pd falls
 APERTURE_POINTS = [(0.0, 1e6), (0.0, 5e6), (-0.5, 1e6), (-0.5, 5e6), (0.5, 1e6), (0.5, 5e6)]
-RAMP_BEFORE, RAMP_AFTER = 30e-9, 20e-9
+RAMP_BEFORE     = 30e-9
+RAMP_AFTER      = 20e-9
+SINE_START      = PD_HIGH + (APERTURE_FIRST + len(APERTURE_POINTS) + 2) * PERIOD
 
-SUPPLIES = ["vsupa", "vsupd"]
-TRIMS = ["vtrim3", "vtrim2", "vtrim1", "vtrim0"]
-DIGITS = ["dh1", "dl1", "dh2", "dl2", "dh3", "dl3", "dh4", "dl4", "dh5", "dl5", "dh6", "dl6"]
-FLASH = ["fhi", "fmid", "flo"]
-CODE = [f"code{bit}" for bit in range(7, -1, -1)]
+# Flash output held from 5 ns after its strobe to 3 ns after the capture edge of the logic
+FLASH_AFTER_STROBE = 5e-9
+FLASH_AFTER_CAPTURE = 3e-9
+
+# KLU and ngspice's default reltol keep the 20.6 us record inside its CPU time. Runs at half the
+# step and at reltol 1e-4 are compared with this one in runs/converter_cpu.md.
+RELTOL = 1e-3
+
+# Trim: the tester writes each code with the clock stopped and reads mon once it has settled
+DWELL        = 1e-6
+READ_SPAN    = 0.1e-6                            # mean of the last part of each dwell
+SETTLED      = 0.003                             # largest change over the last 0.3 of a dwell
+TRIM_STEP    = 10e-9
+
+DIGITS   = ["dh1", "dl1", "dh2", "dl2", "dh3", "dl3", "dh4", "dl4", "dh5", "dl5", "dh6", "dl6"]
+FLASH    = ["fhi", "fmid", "flo"]
+CODE     = [f"code{bit}" for bit in range(7, -1, -1)]
 
 
-def deck_text(corner, vvp=None, code=0):
-    """The bench deck. With vvp it is the record run: trimmed, pd pulse, sine and the logic."""
-    vdd = corner.vdd
-    trim_bits = dict(zip((3, 2, 1, 0), trim.bits(code)))
+def sampling_edges():
+    """Nominal stage-1 sampling edges (falling clock) of the aperture ramps."""
+    first = round(PD_HIGH / PERIOD) + APERTURE_FIRST
+    return [(first + k) * PERIOD + 3 * PERIOD / 4 for k in range(len(APERTURE_POINTS))]
+
+
+def ramp_points():
+    """Differential ramp input: flat before each edge, then the slope through it."""
+    points = [(0.0, 0.0)]
+    for (level, slope), edge in zip(APERTURE_POINTS, sampling_edges()):
+        start = level - slope * RAMP_BEFORE
+        points += [(edge - PERIOD / 2 + 20e-9, start), (edge - RAMP_BEFORE, start),
+                   (edge + RAMP_AFTER, level + slope * RAMP_AFTER)]
+    points.append((sampling_edges()[-1] + PERIOD / 2, 0.0))
+    return points
+
+
+def pwl(points, scale):
+    return "pwl(" + " ".join(f"{time:.9g} {value * scale:.6g}" for time, value in points) + ")"
+
+
+def source_volts(time):
+    """The differential input at the source, ramps and sine."""
+    time = np.asarray(time, dtype=float)
+    ramp = np.interp(time, *zip(*ramp_points()))
+    sine = np.where(time > SINE_START, AMPLITUDE * np.sin(2 * np.pi * F_IN * (time - SINE_START)), 0.0)
+    return ramp + sine
+
+
+def source_slope(time, delta=0.1e-9):
+    return (source_volts(np.asarray(time) + delta) - source_volts(np.asarray(time) - delta)) / (2 * delta)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def trim_words(vdd):
+    """PWL sources that step the trim word through every code, one code a dwell."""
+    lines = []
+    for bit in (3, 2, 1, 0):
+        points = []
+        for code in range(trim.CODES):
+            level = vdd * trim.bits(code)[3 - bit]
+            points += [(code * DWELL + (2e-9 if code else 0.0), level), ((code + 1) * DWELL, level)]
+        lines.append(f"vtrim{bit} t{bit}s 0 {pwl(points, 1.0)}\nrtrim{bit} t{bit}s trim{bit} 1k")
+    return "\n".join(lines)
+
+
+def deck_text(corner, vvp=None, code=None, reltol=RELTOL):
+    """The trim deck (code None: every code in turn, clock stopped, 1.8 V) or with vvp the record
+    deck: trimmed, pd pulse, ramps, sine and the logic at the corner's supply."""
+    vdd = TRIM_SUPPLY if code is None else corner.vdd
     amplitude = AMPLITUDE / 2 if vvp else 0.0
+    ramps = ramp_points() if vvp else [(0.0, 0.0), (1.0, 0.0)]
     pd_source = f"pulse({vdd:.4g} 0 {PD_HIGH:.6g} 1n 1n 1 2)" if vvp else "0"
-    digits_in = " ".join(DIGITS)
+    clock = f"pulse(0 {vdd} {PERIOD / 4:.6g} 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})" if vvp else "0"
+    if code is None:
+        trims = trim_words(vdd)
+    else:
+        trims = "\n".join(f"vtrim{bit} t{bit}s 0 {vdd * level:.4g}\nrtrim{bit} t{bit}s trim{bit} 1k"
+                          for bit, level in zip((3, 2, 1, 0), trim.bits(code)))
     return f"""* drumlin-pipe converter bench at {corner.name}
 {corner.includes()}.include "{ROOT}/design/adc_core.spice"
+.option klu reltol={reltol:g}
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias pins
@@ -61,34 +133,27 @@ rsupd  vddd_s  vddd  0.2
 viref  iref_s  0  {vdd}
 iiref  iref_s  iref  10u
 vmon   mon  0  0.9
-vtrim3 t3s 0 {vdd * trim_bits[3]:.4g}
-rtrim3 t3s trim3 1k
-vtrim2 t2s 0 {vdd * trim_bits[2]:.4g}
-rtrim2 t2s trim2 1k
-vtrim1 t1s 0 {vdd * trim_bits[1]:.4g}
-rtrim1 t1s trim1 1k
-vtrim0 t0s 0 {vdd * trim_bits[0]:.4g}
-rtrim0 t0s trim0 1k
+{trims}
 
 * ------------------------------------------------------------------------------
 * Clock, power-down and input, each through its source impedance
 * ------------------------------------------------------------------------------
-vclk  clk_s  0  pulse(0 {vdd} {PERIOD / 4:.6g} 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})
+vclk  clk_s  0  {clock}
 rclk  clk_s  clk  50
 vpd   pd_s  0  {pd_source}
 rpd   pd_s  pd  1k
-vsinp inp_a  0      sin(0.9 {amplitude:.6g} {F_IN:.8g} 0 0 0)
-vrmpp inp_s  inp_a  pwl(0 0 1 0)
+vsinp inp_a  0      sin(0.9 {amplitude:.6g} {F_IN:.8g} {SINE_START:.6g} 0 0)
+vrmpp inp_s  inp_a  {pwl(ramps, 0.5)}
 rinp  inp_s  inp  {SOURCE_OHMS}
-vsinn inn_a  0      sin(0.9 {-amplitude:.6g} {F_IN:.8g} 0 0 0)
-vrmpn inn_s  inn_a  pwl(0 0 1 0)
+vsinn inn_a  0      sin(0.9 {-amplitude:.6g} {F_IN:.8g} {SINE_START:.6g} 0 0)
+vrmpn inn_s  inn_a  {pwl(ramps, -0.5)}
 rinn  inn_s  inn  {SOURCE_OHMS}
 
 * ------------------------------------------------------------------------------
 * Converter core and its logic
 * ------------------------------------------------------------------------------
 xcore vdda 0 vddd 0 inp inn vrefp vrefn vcm iref clk pd trim3 trim2 trim1 trim0 mon
-+     {digits_in} fhi fmid flo  adc_core
++     {" ".join(DIGITS)} fhi fmid flo  adc_core
 {logic_text(vdd, vvp) if vvp else ""}.end
 """
 
@@ -125,79 +190,90 @@ def compile_logic(folder):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def clock_edges(session, rising=True):
-    vdd = session.value("v(vdda)")
-    return measure.crossings(session.vector("time"), session.vector("v(clk)"), vdd / 2, rising)
+def trim_run(corner, reltol):
+    """The production trim at 27 C and 1.8 V, in this process and without the logic: every code in
+    turn with pd low and the clock stopped, mon read at the end of each dwell."""
+    deck = corner.folder / "trim.spice"
+    deck.write_text(deck_text(corner, reltol=reltol))
+    session = Session()
+    try:
+        session.load(deck)
+        session.set_temperature(TRIM_TEMP)
+        session.command("save time vmon#branch")
+        session.command(f"tran {TRIM_STEP:.6g} {trim.CODES * DWELL:.6g}")
+        time, current = session.vector("time"), -session.vector("vmon#branch")
+    except SimulationError as error:
+        fail(str(error))
+    readings = []
+    for code in range(trim.CODES):
+        end = (code + 1) * DWELL
+        span = (time >= end - READ_SPAN) & (time <= end)
+        reading = float(np.mean(current[span]))
+        earlier = float(measure.at(time, current, end - 0.3 * DWELL)[0])
+        if abs(reading / earlier - 1) > SETTLED:
+            fail(f"mon has not settled at code {code}: {earlier * 1e6:.4f} then {reading * 1e6:.4f} uA")
+        readings.append(reading)
+    print("trim readings uA: " + " ".join(f"{value * 1e6:.3f}" for value in readings), flush=True)
+    try:
+        return trim.pick_code(readings)
+    except trim.TrimError as error:
+        fail(str(error))
 
 
-def edges_of(session, node, rising, vdd):
-    return measure.crossings(session.vector("time"), session.vector(f"v({node})"), vdd / 2, rising)
-
-
-def pwl(points):
-    return "[ " + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + " ]"
-
-
-def aperture_run(session, vdd):
-    """Two slopes at three levels; returns (delay s, spread s)."""
-    cycles = APERTURE_CYCLES + len(APERTURE_POINTS) + 1
-    nominal = [(APERTURE_CYCLES + k) * PERIOD + PERIOD / 4 + PERIOD / 2 for k in range(len(APERTURE_POINTS))]
-    points = [(0.0, 0.0)]
-    for (level, slope), edge in zip(APERTURE_POINTS, nominal):
-        points += [(edge - PERIOD / 2 + 20e-9, level - slope * RAMP_BEFORE), (edge - RAMP_BEFORE, level - slope * RAMP_BEFORE),
-                   (edge + RAMP_AFTER, level + slope * RAMP_AFTER)]
-    points.append((cycles * PERIOD, 0.0))
-    session.command(f"alter @vrmpp[pwl] = {pwl([(t, v / 2) for t, v in points])}")
-    session.command(f"alter @vrmpn[pwl] = {pwl([(t, -v / 2) for t, v in points])}")
-    session.command("save time v(clk) v(vdda) v(xcore.p1e) v(xcore.p2) v(xcore.r12p) v(xcore.r12n) v(dh1) v(dl1) v(vrefp) v(vrefn)")
-    session.command(f"tran 0.1n {cycles * PERIOD:.6g}")
-
-    time = session.vector("time")
-    p1e_fall = edges_of(session, "xcore.p1e", False, vdd)
-    p2_fall = edges_of(session, "xcore.p2", False, vdd)
-    source, slopes, held, levels = [], [], [], []
-    for (level, slope), edge in zip(APERTURE_POINTS, nominal):
-        sample = p1e_fall[np.argmin(np.abs(p1e_fall - edge))]
-        if abs(sample - edge) > 20e-9:
-            fail(f"no p1e edge near {edge * 1e9:.1f} ns")
-        end = p2_fall[p2_fall > sample][0] - 1e-9
-        residue = float(measure.at(time, session.vector("v(xcore.r12p)") - session.vector("v(xcore.r12n)"), end)[0])
-        dh = measure.logic(measure.at(time, session.vector("v(dh1)"), end), vdd)[0]
-        dl = measure.logic(measure.at(time, session.vector("v(dl1)"), end), vdd)[0]
-        if dh is None or dl is None:
-            fail("the stage-1 digit is unknown in the aperture run")
-        vref = float(measure.at(time, session.vector("v(vrefp)") - session.vector("v(vrefn)"), end)[0])
-        source.append(level + slope * (sample - edge))
-        slopes.append(slope)
-        held.append((residue + (dh + dl - 1) * vref) / 2)
-        levels.append(level)
-
-    delays = []
-    for level in sorted(set(levels)):
-        chosen = [k for k, value in enumerate(levels) if value == level]
-        delay, _ = measure.aperture_delay([source[k] for k in chosen], [slopes[k] for k in chosen], [held[k] for k in chosen])
-        delays.append(delay)
-    session.command(f"alter @vrmpp[pwl] = {pwl([(0, 0), (1, 0)])}")
-    session.command(f"alter @vrmpn[pwl] = {pwl([(0, 0), (1, 0)])}")
-    return float(np.mean(delays)), float(max(delays) - min(delays))
-
-
-RECORD_NODES = ["time", "v(clk)", "v(pd)", "v(vdda)", "v(vddd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(iref)", "v(mon)",
-                "v(xcore.p1e)", "v(xcore.st1)", "v(valid)", *(f"v({name})" for name in CODE + FLASH),
+RECORD_NODES = ["time", "v(clk)", "v(pd)", "v(vdda)", "v(vddd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(iref)",
+                "v(mon)", "v(xcore.p1e)", "v(xcore.p2)", "v(xcore.st1)", "v(xcore.r12p)", "v(xcore.r12n)",
+                "v(dh1)", "v(dl1)", "v(valid)", *(f"v({name})" for name in CODE + FLASH),
                 "vsupa#branch", "vsupd#branch", "vrefps#branch", "vrefns#branch", "vcms#branch", "vmon#branch"]
 
 
-def sine_run(corner, vvp, code):
-    """The record, in a process of its own: Icarus under d_cosim runs once per process."""
+def record_run(corner, vvp, code, stop, step, reltol):
+    """The record, in a process of its own: Icarus under d_cosim runs for the first analysis only."""
     deck = corner.folder / "record.spice"
-    deck.write_text(deck_text(corner, vvp, code))
+    deck.write_text(deck_text(corner, vvp, code, reltol))
     out = corner.folder / "record.npz"
-    done = subprocess.run([sys.executable, "-m", "model.spice", str(deck), str(out), f"tran 0.1n {STOP:.6g}", *RECORD_NODES],
-                          cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "model.spice", str(deck), str(out), f"tran {step:.6g} {stop:.6g}",
+                           *RECORD_NODES], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         fail(f"record run: {done.stderr.strip()[-400:]}")
     with np.load(out) as data:
         return {name: data[name] for name in RECORD_NODES}
+
+
+# ------------------------------------------------------------------------------
+# Aperture, from the ramps ahead of the sine
+# ------------------------------------------------------------------------------
+def aperture(data, vdd):
+    """Delay from the sampling edge to the instant the input was taken: (mean s, spread over levels s)."""
+    time = data["time"]
+    p1e_fall = measure.crossings(time, data["v(xcore.p1e)"], vdd / 2, False)
+    p2_fall = measure.crossings(time, data["v(xcore.p2)"], vdd / 2, False)
+    residue = data["v(xcore.r12p)"] - data["v(xcore.r12n)"]
+    vref = data["v(vrefp)"] - data["v(vrefn)"]
+    levels, source, slopes, held = [], [], [], []
+    for (level, _), edge in zip(APERTURE_POINTS, sampling_edges()):
+        near = p1e_fall[np.abs(p1e_fall - edge) < 20e-9]
+        if near.size != 1:
+            fail(f"no single p1e edge near {edge * 1e9:.1f} ns")
+        sample = near[0]
+        end = p2_fall[p2_fall > sample][0] - 1e-9
+        dh = measure.logic(measure.at(time, data["v(dh1)"], end), vdd)[0]
+        dl = measure.logic(measure.at(time, data["v(dl1)"], end), vdd)[0]
+        if dh is None or dl is None:
+            fail("the stage-1 digit is unknown at an aperture ramp")
+        residue_end = float(measure.at(time, residue, end)[0])
+        vref_end = float(measure.at(time, vref, end)[0])
+        levels.append(level)
+        source.append(float(source_volts(sample)))
+        slopes.append(float(source_slope(sample)))
+        held.append((residue_end + (dh + dl - 1) * vref_end) / 2)
+
+    delays = []
+    for level in sorted(set(levels)):
+        chosen = [k for k, value in enumerate(levels) if value == level]
+        delay, _ = measure.aperture_delay([source[k] for k in chosen], [slopes[k] for k in chosen],
+                                          [held[k] for k in chosen])
+        delays.append(delay)
+    return float(np.mean(delays)), float(max(delays) - min(delays))
 
 
 # ------------------------------------------------------------------------------
@@ -210,7 +286,25 @@ def unknown_spans(time, wave, vdd):
     return bool(np.any(middle[1:] & middle[:-1]))
 
 
-def read_record(data, vdd, aperture):
+def flash_moves(data, vdd, strobes, captures):
+    """Cycles in which a flash bit leaves its level between strobe + 5 ns and capture + 3 ns."""
+    time = data["time"]
+    moved = 0
+    for strobe in strobes:
+        later = captures[captures > strobe]
+        if later.size == 0:
+            break
+        window = (time >= strobe + FLASH_AFTER_STROBE) & (time <= later[0] + FLASH_AFTER_CAPTURE)
+        for name in FLASH:
+            wave = data[f"v({name})"][window]
+            if wave.size and not (np.all(wave > vdd / 2 + vdd / 4) or np.all(wave < vdd / 4)):
+                moved += 1
+                break
+    return moved
+
+
+def read_record(data, vdd, aperture_delay):
+    """Codes, their sampling instants, failures, valid's rise in cycles and the flash codes."""
     time = data["time"]
     rising = measure.crossings(time, data["v(clk)"], vdd / 2, True)
     pd_fall = measure.crossings(time, data["v(pd)"], vdd / 2, False)
@@ -226,25 +320,34 @@ def read_record(data, vdd, aperture):
 
     valid_rise = measure.crossings(time, data["v(valid)"], vdd / 2, True)
     rise_cycles = None if valid_rise.size == 0 else (valid_rise[0] - pd_fall[0]) / PERIOD
-    failures = measure.check_record(valid, known, None if rise_cycles is None else math.floor(rise_cycles), WAKE_CYCLES, SAMPLES)
+    failures = measure.check_record(valid, known, None if rise_cycles is None else math.floor(rise_cycles),
+                                    WAKE_CYCLES, SAMPLES)
     if ever_unknown:
         failures.append("code or valid sits at an unknown level")
 
-    codes, instants = [], []
+    codes, instants, flash_codes = [], [], []
+    flash = [measure.logic(measure.at(time, data[f"v({name})"], rising), vdd) for name in FLASH]
     for index, level in enumerate(valid):
         if level != 1 or len(codes) == SAMPLES:
             continue
-        edge = rising[index]
         sample_cycle = rising[index - LATENCY] if index >= LATENCY else None
         edges = p1e_fall[(p1e_fall > sample_cycle) & (p1e_fall < sample_cycle + PERIOD)] if sample_cycle is not None else []
         if len(edges) != 1:
-            failures.append(f"no single p1e edge for the code read after {edge * 1e9:.0f} ns")
+            failures.append(f"no single p1e edge for the code read after {rising[index] * 1e9:.0f} ns")
             break
         codes.append(sum(bit[index] << (7 - k) for k, bit in enumerate(bits)))
-        instants.append(edges[0] - aperture)
+        instants.append(edges[0] - aperture_delay)
+        if all(bit[index] is not None for bit in flash):
+            flash_codes.append(sum(bit[index] for bit in flash))
 
-    flash = [measure.logic(measure.at(time, data[f"v({name})"], rising[1:] + 5e-9), vdd) for name in FLASH]
-    flash_codes = [sum(bit[k] for bit in flash) for k in range(rising.size - 1) if all(bit[k] is not None for bit in flash)]
+    strobes = measure.crossings(time, data["v(xcore.st1)"], vdd / 2, True)
+    strobes = strobes[strobes > pd_fall[0] + WAKE_CYCLES * PERIOD]
+    moved = flash_moves(data, vdd, strobes, rising)
+    if moved:
+        failures.append(f"the flash code moves within its hold window in {moved} cycles")
+    for wanted in (0, 3):
+        if wanted not in flash_codes:
+            failures.append(f"no sample of the record gives flash code {wanted}")
     return codes, np.array(instants), failures, rise_cycles, flash_codes
 
 
@@ -256,48 +359,52 @@ def power(data, start, stop):
     return measure.average_power(data["time"], pins, start, stop)
 
 
-def main():
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="converter bench, run by the sign-off tool")
+    parser.add_argument("--cycles", type=int, help="time a record of this many cycles after pd and stop")
+    parser.add_argument("--step", type=float, default=STEP, help="tran TSTEP in seconds")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="ngspice reltol")
+    args = parser.parse_args(argv)
+
     corner = Corner.from_environment()
     vvp = compile_logic(corner.folder)
-    deck = corner.folder / "trim_aperture.spice"
-    deck.write_text(deck_text(corner))
+    code = trim_run(corner, args.reltol)
+    figure("trim_code", code)
+    trim_cpu = cpu_seconds()
+    figure("trim_cpu_s", trim_cpu, "s")
 
-    session = Session()
-    try:
-        session.load(deck)
-        code, readings = trim_part(session, SUPPLIES, TRIMS, "vmon")
-        figure("trim_code", code)
-        run_corner(session, corner, SUPPLIES, TRIMS, code)
+    if args.cycles:
+        record_run(corner, vvp, code, PD_HIGH + args.cycles * PERIOD, args.step, args.reltol)
+        figure("record_cpu_s", cpu_seconds() - trim_cpu, f"s for {args.cycles} cycles")
+        return
 
-        aperture, spread = aperture_run(session, corner.vdd)
-        figure("aperture_ns", aperture * 1e9)
-        figure("aperture_spread_ns", spread * 1e9)
+    data = record_run(corner, vvp, code, STOP, args.step, args.reltol)
+    figure("record_cpu_s", cpu_seconds() - trim_cpu, "s")
+    delay, spread = aperture(data, corner.vdd)
+    figure("aperture_ns", delay * 1e9, "ns")
+    figure("aperture_spread_ns", spread * 1e9, "ns")
 
-        session.set_temperature(corner.temp)
-        session.command("op")
-        monitor = -session.value("vmon#branch")
-    except SimulationError as error:
-        fail(str(error))
-
-    data = sine_run(corner, vvp, code)
-    figure("record_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
-
-    # The record runs in its own process on the same netlist and seed; its monitor current, once
-    # the bias has settled, shows that it holds the part that was trimmed.
-    settled = data["time"] > PD_HIGH + 6e-6
-    figure("trim_hold_pct", 100 * abs(np.mean(-data["vmon#branch"][settled]) / monitor - 1))
-
-    codes, instants, failures, rise_cycles, flash_codes = read_record(data, corner.vdd, aperture)
+    codes, instants, failures, rise_cycles, flash_codes = read_record(data, corner.vdd, delay)
+    print("codes: " + " ".join(map(str, codes)), flush=True)
     if failures:
         fail("; ".join(failures))
-    ideal = measure.ideal_code(AMPLITUDE * np.sin(2 * np.pi * F_IN * instants))
-    print("codes: " + " ".join(map(str, codes)), flush=True)
-    print("ideal: " + " ".join(map(str, ideal)), flush=True)
+    volts = AMPLITUDE * np.sin(2 * np.pi * F_IN * (instants - SINE_START))
+    print("ideal: " + " ".join(map(str, measure.ideal_code(volts))), flush=True)
     figure("valid_rise_cycles", rise_cycles)
     figure("flash_min", min(flash_codes))
     figure("flash_max", max(flash_codes))
-    figure("code_error_lsb", measure.code_error(codes, AMPLITUDE * np.sin(2 * np.pi * F_IN * instants)))
-    figure("power_mw", power(data, instants[0], instants[-1]) * 1e3)
+    figure("code_error_lsb", measure.code_error(codes, volts), "LSB")
+    figure("power_mw", power(data, instants[0], instants[-1]) * 1e3, "mW")
+    figure("cpu_s", cpu_seconds(), "s")
 
 
 if __name__ == "__main__":

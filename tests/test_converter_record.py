@@ -18,8 +18,12 @@ def square(time, edges_high):
     return wave
 
 
-def make_record(valid_from_cycle=36, valid_count=64, unknown_at=None, aperture=1e-9):
-    """A record as the bench saves it: clock, pd, p1e, valid, code bits and flash bits."""
+def sine(instants):
+    return converter.AMPLITUDE * np.sin(2 * np.pi * converter.F_IN * (np.asarray(instants) - converter.SINE_START))
+
+
+def make_record(valid_from_cycle=36, valid_count=64, unknown_at=None, aperture=1e-9, flash_late=False, flash_top=3):
+    """A record as the bench saves it: clock, pd, p1e, st1, valid, code bits and flash bits."""
     time = np.arange(0, converter.STOP, 0.25e-9)
     clk_rise = np.arange(T / 4, converter.STOP, T)
     clk = square(time, [(edge, edge + T / 2) for edge in clk_rise])
@@ -35,14 +39,20 @@ def make_record(valid_from_cycle=36, valid_count=64, unknown_at=None, aperture=1
     for index, edge in enumerate(clk_rise):
         if index >= converter.LATENCY:
             instant = clk_rise[index - converter.LATENCY] + T / 2 - aperture
-            code = int(measure.ideal_code(converter.AMPLITUDE * np.sin(2 * np.pi * converter.F_IN * instant)))
+            code = int(measure.ideal_code(sine(instant)))
             codes[index] = [(code >> (7 - bit)) & 1 for bit in range(8)]
     for bit, name in enumerate(converter.CODE):
         data[f"v({name})"] = square(time, [(edge + 1e-9, edge + T + 1e-9) for index, edge in enumerate(clk_rise) if codes[index, bit]])
     if unknown_at is not None:
         data["v(code3)"][(time > unknown_at) & (time < unknown_at + 20e-9)] = VDD / 2
-    for name in converter.FLASH:
-        data[f"v({name})"] = np.zeros_like(time)
+    strobes = clk_rise + T / 2 + 10e-9
+    data["v(xcore.st1)"] = square(time, [(edge, edge + 5e-9) for edge in strobes])
+    # flash code k % 4 (at most flash_top) from 2 ns after each strobe, or 1 ns after the capture edge
+    change = [edge + (T / 2 - 10e-9 + 1e-9 if flash_late else 2e-9) for edge in strobes]
+    flash = [min(index % 4, flash_top) for index in range(len(strobes))]
+    for level, name in zip((3, 2, 1), converter.FLASH):
+        data[f"v({name})"] = square(time, [(start, stop) for start, stop, value in zip(change, change[1:] + [time[-1]], flash)
+                                            if value >= level])
     return data
 
 
@@ -50,15 +60,14 @@ def test_good_record_reads_back_exact_codes():
     codes, instants, failures, rise, flash = converter.read_record(make_record(), VDD, 1e-9)
     assert failures == []
     assert len(codes) == 64
-    ideal = measure.ideal_code(converter.AMPLITUDE * np.sin(2 * np.pi * converter.F_IN * instants))
-    assert measure.code_error(codes, converter.AMPLITUDE * np.sin(2 * np.pi * converter.F_IN * instants)) == 0
+    ideal = measure.ideal_code(sine(instants))
+    assert measure.code_error(codes, sine(instants)) == 0
     assert list(ideal) == codes
 
 
 def test_wrong_aperture_shows_as_code_error():
     codes, instants, failures, rise, flash = converter.read_record(make_record(aperture=1e-9), VDD, -4e-9)
-    volts = converter.AMPLITUDE * np.sin(2 * np.pi * converter.F_IN * instants)
-    assert measure.code_error(codes, volts) >= 2
+    assert measure.code_error(codes, sine(instants)) >= 2
 
 
 def test_valid_one_cycle_early_fails():
@@ -74,3 +83,21 @@ def test_63_valid_codes_fail():
 def test_unknown_code_fails():
     failures = converter.read_record(make_record(unknown_at=12e-6), VDD, 1e-9)[2]
     assert any("unknown" in failure for failure in failures)
+
+
+def test_flash_changing_after_capture_edge_fails():
+    failures = converter.read_record(make_record(flash_late=True), VDD, 1e-9)[2]
+    assert any("hold window" in failure for failure in failures)
+
+
+def test_record_without_flash_code_3_fails():
+    failures = converter.read_record(make_record(flash_top=2), VDD, 1e-9)[2]
+    assert any("flash code 3" in failure for failure in failures)
+
+
+def test_aperture_ramps_come_before_the_sine_and_after_start_up():
+    edges = converter.sampling_edges()
+    assert edges[0] - converter.PD_HIGH > 3e-6
+    assert edges[-1] + converter.PERIOD < converter.SINE_START
+    first_code_sample = converter.PD_HIGH + (converter.WAKE_CYCLES) * converter.PERIOD
+    assert converter.SINE_START < first_code_sample
