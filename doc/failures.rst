@@ -199,3 +199,32 @@ still open. The bench and corner that showed it are named.
    (3.4% worst in 16 samples) where 1% was meant, since the reference mismatches too. They are
    now 72 um2 at the same W/L, on two fingers with a shared drain to keep the output capacitance
    down, and the worst Miller source in 16 samples reads 1.8%.
+
+5 Noise bench
+-------------
+
+5.1 Noise read at the stage output
+   .noise at the stage-1 output gave 414 uV referred to the input at tt and 105 C, more than
+   stage 2 samples. The auto-zeroed top plates follow their bottom plates through the
+   preamplifier's output impedance, which filters what stage 2 takes. The bench now reads the
+   sampled charge, the mean of the bottom plates less the top plate, which gives 249 uV for
+   that part.
+
+5.2 Auto-zero noise taken from the top plate
+   The top-plate voltage of preamplifier B read 635 uV, because it also carries stage 1's output
+   noise through the capacitors. The auto-zero part is now the share of preamplifier B's own
+   devices in the charge that stage 2 samples.
+
+5.3 Closed switches read low in .noise
+   A closed MOS switch gives only 0.87 to 0.88 of its thermal noise in .noise at 105 C. Sampling
+   is therefore counted as kT/C from the capacitor values of the operating point, in place of the
+   switches' share from .noise.
+
+5.4 Preamplifier noise over the limit
+   The estimate is 453, 432 and 475 uV at tt, ss_cold and ff_hot (105 C), against 350 uV. About
+   45% of the power comes from preamplifier A and most of stage 2's part from preamplifier B.
+   Within a preamplifier the fold sinks give about half and the output-branch loads about a
+   fifth, while the input pair gives 4%, because the 3.1 kohm degeneration (gm R of about 0.85)
+   halves the pair's effective gm. Trials at tt on a scratch copy gave 392 uV with about 1 kohm
+   of degeneration and 337 uV with the sinks also lengthened from 1 to 3 um, at 505 uA of front
+   amplifier current against the 450 uA budget. Open, and listed in signoff/pending.
