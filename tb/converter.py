@@ -215,14 +215,16 @@ def trim_run(corner, reltol):
         readings.append(reading)
     print("trim readings uA: " + " ".join(f"{value * 1e6:.3f}" for value in readings), flush=True)
     try:
-        return trim.pick_code(readings)
+        return trim.pick_code(readings), readings
     except trim.TrimError as error:
         fail(str(error))
 
 
+# Residues, digits and strobes are kept so that a code error can be traced on the waveforms.
 RECORD_NODES = ["time", "v(clk)", "v(pd)", "v(vdda)", "v(vddd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(iref)",
-                "v(mon)", "v(xcore.p1e)", "v(xcore.p2)", "v(xcore.st1)", "v(xcore.r12p)", "v(xcore.r12n)",
-                "v(dh1)", "v(dl1)", "v(valid)", *(f"v({name})" for name in CODE + FLASH),
+                "v(mon)", "v(inp)", "v(inn)", "v(xcore.p1e)", "v(xcore.p2)", "v(xcore.st1)", "v(xcore.st2)",
+                *(f"v(xcore.r{pair}{side})" for pair in ("12", "34", "56") for side in "pn"),
+                *(f"v({name})" for name in DIGITS), "v(valid)", *(f"v({name})" for name in CODE + FLASH),
                 "vsupa#branch", "vsupd#branch", "vrefps#branch", "vrefns#branch", "vcms#branch", "vmon#branch"]
 
 
@@ -377,7 +379,7 @@ def main(argv=None):
 
     corner = Corner.from_environment()
     vvp = compile_logic(corner.folder)
-    code = trim_run(corner, args.reltol)
+    code, readings = trim_run(corner, args.reltol)
     figure("trim_code", code)
     trim_cpu = cpu_seconds()
     figure("trim_cpu_s", trim_cpu, "s")
@@ -389,6 +391,12 @@ def main(argv=None):
 
     data = record_run(corner, vvp, code, STOP, args.step, args.reltol)
     figure("record_cpu_s", cpu_seconds() - trim_cpu, "s")
+    # At the trim's own supply and temperature the record must read mon as the trim did: both
+    # processes hold the same part, mismatch draws included.
+    if corner.temp == TRIM_TEMP and corner.vdd == TRIM_SUPPLY:
+        settled = (data["time"] > PD_HIGH + 5e-6) & (data["time"] < SINE_START)
+        figure("trim_hold_pct", 100 * abs(np.mean(-data["vmon#branch"][settled]) / readings[code] - 1), "%")
+
     delay, spread = aperture(data, corner.vdd)
     figure("aperture_ns", delay * 1e9, "ns")
     figure("aperture_spread_ns", spread * 1e9, "ns")

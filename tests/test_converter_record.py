@@ -101,3 +101,24 @@ def test_aperture_ramps_come_before_the_sine_and_after_start_up():
     assert edges[-1] + converter.PERIOD < converter.SINE_START
     first_code_sample = converter.PD_HIGH + (converter.WAKE_CYCLES) * converter.PERIOD
     assert converter.SINE_START < first_code_sample
+
+
+def test_aperture_ramps_give_back_a_known_delay():
+    """The stage holds the source 1.5 ns before each p1e edge; the ramps must give 1.5 ns back."""
+    delay = 1.5e-9
+    time = np.arange(0, converter.SINE_START + T, 0.25e-9)
+    edges = np.array(converter.sampling_edges())
+    data = {"time": time,
+            "v(xcore.p1e)": square(time, [(edge - T / 2 + 2e-9, edge) for edge in edges]),
+            "v(xcore.p2)": square(time, [(edge + 2e-9, edge + T / 2 - 2e-9) for edge in edges]),
+            "v(vrefp)": np.full_like(time, 1.3), "v(vrefn)": np.full_like(time, 0.5),
+            "v(dh1)": np.zeros_like(time), "v(dl1)": np.full_like(time, VDD)}
+    held = np.zeros_like(time)
+    for edge in measure.crossings(time, data["v(xcore.p1e)"], VDD / 2, False):
+        window = (time > edge) & (time < edge + T / 2)
+        held[window] = converter.source_volts(edge - delay)
+    data["v(xcore.r12p)"] = held
+    data["v(xcore.r12n)"] = -held
+    found, spread = converter.aperture(data, VDD)
+    assert abs(found - delay) < 0.02e-9
+    assert spread < 0.02e-9
