@@ -36,7 +36,10 @@ APERTURE_FIRST  = 18                             # cycles after pd falls
 APERTURE_POINTS = [(0.0, 1e6), (0.0, 5e6), (-0.5, 1e6), (-0.5, 5e6), (0.5, 1e6), (0.5, 5e6)]
 RAMP_BEFORE     = 30e-9
 RAMP_AFTER      = 20e-9
-SINE_START      = PD_HIGH + (APERTURE_FIRST + len(APERTURE_POINTS) + 2) * PERIOD
+# Two samples beyond full scale follow, one cycle apart; only there does the flash see its outer
+# codes, because redundancy keeps an in-range residue within its middle thresholds.
+OVERRANGE       = [(0.9, 3, 255), (-0.9, 0, 0)]  # level V, flash code, output code
+SINE_START      = PD_HIGH + (APERTURE_FIRST + len(APERTURE_POINTS) + len(OVERRANGE) + 3) * PERIOD
 
 # Flash output held from 5 ns after its strobe to 3 ns after the capture edge of the logic
 FLASH_AFTER_STROBE = 5e-9
@@ -63,6 +66,12 @@ def sampling_edges():
     return [(first + k) * PERIOD + 3 * PERIOD / 4 for k in range(len(APERTURE_POINTS))]
 
 
+def overrange_edges():
+    """Nominal stage-1 sampling edges of the samples beyond full scale, a cycle after the ramps."""
+    last = sampling_edges()[-1]
+    return [last + (k + 2) * PERIOD for k in range(len(OVERRANGE))]
+
+
 def ramp_points():
     """Differential ramp input: flat before each edge, then the slope through it."""
     points = [(0.0, 0.0)]
@@ -70,7 +79,9 @@ def ramp_points():
         start = level - slope * RAMP_BEFORE
         points += [(edge - PERIOD / 2 + 20e-9, start), (edge - RAMP_BEFORE, start),
                    (edge + RAMP_AFTER, level + slope * RAMP_AFTER)]
-    points.append((sampling_edges()[-1] + PERIOD / 2, 0.0))
+    for (level, _, _), edge in zip(OVERRANGE, overrange_edges()):
+        points += [(edge - PERIOD / 2 + 20e-9, level), (edge + RAMP_AFTER, level)]
+    points.append((overrange_edges()[-1] + PERIOD / 2, 0.0))
     return points
 
 
@@ -327,8 +338,14 @@ def read_record(data, vdd, aperture_delay):
     if ever_unknown:
         failures.append("code or valid sits at an unknown level")
 
-    codes, instants, flash_codes = [], [], []
-    flash = [measure.logic(measure.at(time, data[f"v({name})"], rising), vdd) for name in FLASH]
+    def code_of(sample_edge):
+        """The output code of the sample taken at this p1e edge, read LATENCY edges later."""
+        index = np.searchsorted(rising, sample_edge) - 1 + LATENCY
+        if index >= captures.size or any(bit[index] is None for bit in bits):
+            return None
+        return sum(bit[index] << (7 - k) for k, bit in enumerate(bits))
+
+    codes, instants = [], []
     for index, level in enumerate(valid):
         if level != 1 or len(codes) == SAMPLES:
             continue
@@ -337,19 +354,26 @@ def read_record(data, vdd, aperture_delay):
         if len(edges) != 1:
             failures.append(f"no single p1e edge for the code read after {rising[index] * 1e9:.0f} ns")
             break
-        codes.append(sum(bit[index] << (7 - k) for k, bit in enumerate(bits)))
+        codes.append(code_of(edges[0]))
         instants.append(edges[0] - aperture_delay)
-        if all(bit[index] is not None for bit in flash):
-            flash_codes.append(sum(bit[index] for bit in flash))
 
+    # Flash codes and their hold, from the first aperture ramp on
+    settled = sampling_edges()[0] - PERIOD
+    flash = [measure.logic(measure.at(time, data[f"v({name})"], rising), vdd) for name in FLASH]
+    flash_codes = [sum(bit[k] for bit in flash) for k in range(rising.size)
+                   if rising[k] > settled and all(bit[k] is not None for bit in flash)]
     strobes = measure.crossings(time, data["v(xcore.st1)"], vdd / 2, True)
-    strobes = strobes[strobes > pd_fall[0] + WAKE_CYCLES * PERIOD]
-    moved = flash_moves(data, vdd, strobes, rising)
+    moved = flash_moves(data, vdd, strobes[strobes > settled], rising)
     if moved:
         failures.append(f"the flash code moves within its hold window in {moved} cycles")
     for wanted in (0, 3):
         if wanted not in flash_codes:
             failures.append(f"no sample of the record gives flash code {wanted}")
+    for (level, _, wanted), edge in zip(OVERRANGE, overrange_edges()):
+        near = p1e_fall[np.abs(p1e_fall - edge) < 20e-9]
+        got = code_of(near[0]) if near.size == 1 else None
+        if got != wanted:
+            failures.append(f"the sample at {level:+.1f} V gives code {got}, not {wanted}")
     return codes, np.array(instants), failures, rise_cycles, flash_codes
 
 

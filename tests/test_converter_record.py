@@ -39,7 +39,7 @@ def make_record(valid_from_cycle=36, valid_count=64, unknown_at=None, aperture=1
     for index, edge in enumerate(clk_rise):
         if index >= converter.LATENCY:
             instant = clk_rise[index - converter.LATENCY] + T / 2 - aperture
-            code = int(measure.ideal_code(sine(instant)))
+            code = int(measure.ideal_code(converter.source_volts(instant)))
             codes[index] = [(code >> (7 - bit)) & 1 for bit in range(8)]
     for bit, name in enumerate(converter.CODE):
         data[f"v({name})"] = square(time, [(edge + 1e-9, edge + T + 1e-9) for index, edge in enumerate(clk_rise) if codes[index, bit]])
@@ -122,3 +122,14 @@ def test_aperture_ramps_give_back_a_known_delay():
     found, spread = converter.aperture(data, VDD)
     assert abs(found - delay) < 0.02e-9
     assert spread < 0.02e-9
+
+
+def test_overrange_sample_with_a_wrong_code_fails():
+    data = make_record()
+    rising = np.arange(T / 4, converter.STOP, T)
+    edge = converter.overrange_edges()[0]
+    index = np.searchsorted(rising, edge) - 1 + converter.LATENCY
+    window = (data["time"] > rising[index]) & (data["time"] < rising[index] + T)
+    data["v(code0)"][window] = 0.0
+    failures = converter.read_record(data, VDD, 1e-9)[2]
+    assert any("+0.9 V gives code 254" in failure for failure in failures)
