@@ -31,7 +31,7 @@ xmrls    replica         replica         vssa         vssa         sky130_fd_pr_
 xrrls    replica_drain   replica         vssa         sky130_fd_pr__res_high_po  w=0.35  l=131                                                            $ 0.25 V at 2 uA
 xcrls    replica_drain   replica         sky130_fd_pr__cap_mim_m3_1  w=15  l=15   $ bypasses the level-shift resistor at the loop frequencies
 xmcnsrc  cascode_n       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=20    l=2    nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ half a unit, 5 uA for the cascode gate diode
-xmcnd    cascode_n       cascode_n       vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=2    nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58   $ narrow and long, so the gate sits a vdsat over the fold nodes
+xmcnd    cascode_n       cascode_n       vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=2.65 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58   $ narrow and long, so the gate sits a vdsat over the fold nodes
 xmlrn    load_reference  replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=1.25  l=1    nf=1  ad=0.3625  as=0.3625  pd=3.08   ps=3.08   $ 1:20 of the output device, a reference for the CMFB load gate
 xmlrd    load_reference  load_reference  vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=3     l=1    nf=1  ad=0.87    as=0.87    pd=6.58   ps=6.58   $ diode copy of the output loads at the same current density
 
@@ -39,33 +39,35 @@ xmlrd    load_reference  load_reference  vdda         vdda         sky130_fd_pr_
 * Preamplifier A
 * ------------------------------------------------------------------------------
 xmatail  tail_a   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=160  l=2    nf=16  ad=46.4  as=46.4  pd=169.28  ps=169.28   $ four units, 40 uA; 320 um2 for about 1% sigma against xmref
-xradg1   tail_a   source_a1  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2                                                      $ degeneration: slew into Cc keeps up with the crossover
-xradg2   tail_a   source_a2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2
+xradg1   tail_a   source_a1  vssa       sky130_fd_pr__res_high_po  w=2.85                       l=0.5                                                    $ about 0.2 kohm, gm R near 0.05, so the fold noise is not magnified
+xradg2   tail_a   source_a2  vssa       sky130_fd_pr__res_high_po  w=2.85                       l=0.5
 xmain1   fold_a1  vgap       source_a1  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64   $ 20 uA each; wide for a high gm/Id, which leaves the tail its headroom at ss_cold
 xmain2   fold_a2  vgan       source_a2  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 * sinks of eight equal units a side
-xmask1a  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask1b  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask1c  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask1d  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask1e  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask1f  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask1g  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask1h  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask2a  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask2b  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask2c  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask2d  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask2e  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask2f  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask2g  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmask2h  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmanc1   out_an   cascode_n  fold_a1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ cascode at the fold, 1 um for output resistance
-xmanc2   out_ap   cascode_n  fold_a2    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmask1a  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 2.5 um long for a low gm/Id, since the sinks dominate the noise
+xmask1b  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1c  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1d  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1e  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1f  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1g  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask1h  fold_a1  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2a  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2b  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2c  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2d  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2e  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2f  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2g  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmask2h  fold_a2  control_a  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmanc1   out_an   cascode_n  fold_a1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=16  l=1    nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58   $ wide for a low vdsat, which leaves the long sinks their headroom at ff_hot
+xmanc2   out_ap   cascode_n  fold_a2    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=16  l=1    nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
 xmapc1   out_an   replica    load_a1    load_a1                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32  $ 1 um: output resistance for 80 dB at 105 C
 xmapc2   out_ap   replica    load_a2    load_a2                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
-xmald1   load_a1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64   $ two units, 20 uA a side into the output branch
-xmald2   load_a2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+* The output branch carries less than half the tail, so a full input step cuts the
+* cascode off and the output slews at the load current in that direction.
+xmald1   load_a1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=60  l=2    nf=6  ad=17.4  as=17.4  pd=63.48  ps=63.48   $ one and a half units, 15 uA a side into the output branch
+xmald2   load_a2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=60  l=2    nf=6  ad=17.4  as=17.4  pd=63.48  ps=63.48
 
 * output common mode against the replica
 xmacs1  common_a1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ 5 uA a side for the common-mode pairs
@@ -76,8 +78,8 @@ xmacm3  dump_a     out_an     common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt 
 xmacm4  control_a  replica    common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
 * The mirror makes control_a a high-impedance node, so the fold-sink, load and tail
 * errors no longer reach the output stage. xracz and xcacz give the loop its zero.
-xmacmx  dump_a     dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=3  l=6  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58    $ dump sits near control, so the pair drains match
-xmacmd  control_a  dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=3  l=6  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58 
+xmacmx  dump_a     dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.14  l=2.5  nf=1  ad=0.331  as=0.331  pd=2.86  ps=2.86   $ at the current density of a sink unit, so dump and control sit at one voltage
+xmacmd  control_a  dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.14  l=2.5  nf=1  ad=0.331  as=0.331  pd=2.86  ps=2.86
 xracz   control_a  zero_a     vssa       sky130_fd_pr__res_high_po  w=0.35  l=6.5                                                         $ 6 kohm sets the crossover
 xcacz   zero_a     vssa         sky130_fd_pr__cap_mim_m3_1  w=54  l=54                                                                       $ 5.8 pF, zero near 4.5 MHz
 
@@ -106,33 +108,35 @@ xcadl  delay_a  vssa    sky130_fd_pr__cap_mim_m3_1  w=8                        l
 * Preamplifier B
 * ------------------------------------------------------------------------------
 xmbtail  tail_b   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=160  l=2    nf=16  ad=46.4  as=46.4  pd=169.28  ps=169.28   $ four units, 40 uA; 320 um2 for about 1% sigma against xmref
-xrbdg1   tail_b   source_b1  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2                                                      $ degeneration: slew into Cc keeps up with the crossover
-xrbdg2   tail_b   source_b2  vssa       sky130_fd_pr__res_high_po  w=0.35                       l=2
+xrbdg1   tail_b   source_b1  vssa       sky130_fd_pr__res_high_po  w=2.85                       l=0.5                                                    $ about 0.2 kohm, gm R near 0.05, so the fold noise is not magnified
+xrbdg2   tail_b   source_b2  vssa       sky130_fd_pr__res_high_po  w=2.85                       l=0.5
 xmbin1   fold_b1  vgbp       source_b1  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64   $ 20 uA each; wide for a high gm/Id, which leaves the tail its headroom at ss_cold
 xmbin2   fold_b2  vgbn       source_b2  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
 * sinks of eight equal units a side
-xmbsk1a  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk1b  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk1c  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk1d  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk1e  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk1f  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk1g  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk1h  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk2a  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk2b  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk2c  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk2d  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk2e  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk2f  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk2g  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbsk2h  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=1    nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbnc1   out_bn   cascode_n  fold_b1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ cascode at the fold, 1 um for output resistance
-xmbnc2   out_bp   cascode_n  fold_b2    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=8   l=1    nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmbsk1a  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 2.5 um long for a low gm/Id, since the sinks dominate the noise
+xmbsk1b  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1c  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1d  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1e  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1f  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1g  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk1h  fold_b1  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2a  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2b  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2c  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2d  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2e  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2f  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2g  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbsk2h  fold_b2  control_b  vssa       vssa                       sky130_fd_pr__nfet_01v8_lvt  w=1   l=2.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbnc1   out_bn   cascode_n  fold_b1    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=16  l=1    nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58   $ wide for a low vdsat, which leaves the long sinks their headroom at ff_hot
+xmbnc2   out_bp   cascode_n  fold_b2    vssa                       sky130_fd_pr__nfet_01v8_lvt  w=16  l=1    nf=1  ad=4.64  as=4.64  pd=32.58  ps=32.58
 xmbpc1   out_bn   replica    load_b1    load_b1                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32  $ 1 um: output resistance for 80 dB at 105 C
 xmbpc2   out_bp   replica    load_b2    load_b2                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
-xmbld1   load_b1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64   $ two units, 20 uA a side into the output branch
-xmbld2   load_b2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=80  l=2    nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64
+* The output branch carries less than half the tail, so a full input step cuts the
+* cascode off and the output slews at the load current in that direction.
+xmbld1   load_b1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=60  l=2    nf=6  ad=17.4  as=17.4  pd=63.48  ps=63.48   $ one and a half units, 15 uA a side into the output branch
+xmbld2   load_b2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=60  l=2    nf=6  ad=17.4  as=17.4  pd=63.48  ps=63.48
 
 * output common mode against the replica
 xmbcs1  common_b1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ 5 uA a side for the common-mode pairs
@@ -143,8 +147,8 @@ xmbcm3  dump_b     out_bn     common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt 
 xmbcm4  control_b  replica    common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
 * The mirror makes control_b a high-impedance node, so the fold-sink, load and tail
 * errors no longer reach the output stage. xrbcz and xcbcz give the loop its zero.
-xmbcmx  dump_b     dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=3  l=6  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58    $ dump sits near control, so the pair drains match
-xmbcmd  control_b  dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=3  l=6  nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58 
+xmbcmx  dump_b     dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.14  l=2.5  nf=1  ad=0.331  as=0.331  pd=2.86  ps=2.86   $ at the current density of a sink unit, so dump and control sit at one voltage
+xmbcmd  control_b  dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.14  l=2.5  nf=1  ad=0.331  as=0.331  pd=2.86  ps=2.86
 xrbcz   control_b  zero_b     vssa       sky130_fd_pr__res_high_po  w=0.35  l=6.5                                                         $ 6 kohm sets the crossover
 xcbcz   zero_b     vssa         sky130_fd_pr__cap_mim_m3_1  w=54  l=54                                                                       $ 5.8 pF, zero near 4.5 MHz
 
@@ -190,8 +194,8 @@ xmopp  outp    load_gate  vdda                        vdda                      
 xmopn  outn    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=144  l=2  nf=16  ad=41.76  as=41.76  pd=153.28  ps=153.28
 xrzp   outp    zero_p     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=4   $ about 3.7 kohm, moves the right-half-plane zero past crossover
 xrzn   outn    zero_n     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=4
-xccp   zero_p  gate_p     sky130_fd_pr__cap_mim_m3_1  w=11                       l=11   $ 0.24 pF Miller capacitor, sets the margin of both stages
-xccn   zero_n  gate_n     sky130_fd_pr__cap_mim_m3_1  w=11                       l=11
+xccp   zero_p  gate_p     sky130_fd_pr__cap_mim_m3_1  w=13.5                       l=13.5   $ 0.37 pF Miller capacitor, sets the margin of both stages
+xccn   zero_n  gate_n     sky130_fd_pr__cap_mim_m3_1  w=13.5                       l=13.5
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback

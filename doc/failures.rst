@@ -221,10 +221,33 @@ still open. The bench and corner that showed it are named.
    switches' share from .noise.
 
 5.4 Preamplifier noise over the limit
-   The estimate is 453, 432 and 475 uV at tt, ss_cold and ff_hot (105 C), against 350 uV. About
-   45% of the power comes from preamplifier A and most of stage 2's part from preamplifier B.
-   Within a preamplifier the fold sinks give about half and the output-branch loads about a
-   fifth, while the input pair gives 4%, because the 3.1 kohm degeneration (gm R of about 0.85)
-   halves the pair's effective gm. Trials at tt on a scratch copy gave 392 uV with about 1 kohm
-   of degeneration and 337 uV with the sinks also lengthened from 1 to 3 um, at 505 uA of front
-   amplifier current against the 450 uA budget. Open, and listed in signoff/pending.
+   The first estimate was 453, 432 and 475 uV at tt, ss_cold and ff_hot (105 C), against 350 uV.
+   Within a preamplifier the fold sinks gave about half, the output-branch loads about a fifth and
+   the input pair 4%, because the 3.1 kohm degeneration (gm R of about 0.85) halved the pair's
+   effective gm and so magnified every current source's noise. The degeneration is now about
+   0.2 kohm, the sinks are 2.5 um long, and the loads carry 15 uA a side, which gives 304, 283 and
+   326 uV (noise bench runs of the front amplifier as committed, at tt, ss_cold and ff_hot).
+
+5.5 Longer sinks without headroom at ff_hot
+   Fold sinks 3 um long left the fold cascodes in triode at ff_hot (0.13 V across a cascode with
+   0.19 V of vdsat), and the front amplifier drew 553 uA. The preamplifier output sits near 0.59 V
+   there, which must hold both devices. The sinks are 2.5 um long, the cascodes 16 um wide, and
+   the cascode gate diode 2.65 um long.
+
+5.6 Common-mode offset from the dump and control voltages
+   With longer sinks the preamplifier output common mode sat 7 to 17 mV above the replica, and
+   the output stage ran 10 to 15% high. The common-mode mirror balances only when dump and
+   control sit at one voltage. Its devices now have a sink unit's length and current density.
+
+5.7 Operating point lost with 2.5 uA common-mode sources
+   Halving the common-mode pair sources broke the operating point at ff_hot (gmin and source
+   stepping failed). The cause was not traced, and the sources stay at 5 uA.
+
+5.8 Output branch too weak to settle
+   With 10 uA loads the stage-1 residue stayed 2.66 mV from its final value at ss_cold, because a
+   large step cuts the fold cascode off and that side slews at the load current. The loads carry
+   15 uA.
+
+5.9 Crossover raised by less degeneration
+   Lower degeneration raised the effective gm, and pm_stage1 fell to 58.7 deg at a 49 MHz
+   crossover. The Miller capacitors are 13.5 um square, which gives 40.7 MHz and 70 deg at tt.
