@@ -4,25 +4,39 @@
 .subckt comparator vdda vssa inap inan inbp inbn thp thn sela selb st vbn pd outp outn
 
 * ------------------------------------------------------------------------------
-* Power-down and select inverters
+* Power-down and select gates
 * ------------------------------------------------------------------------------
+* A select opens while st is high. The next stage's input, switched in during the
+* strobe window, flipped decided latches in the converter bench at tt.
 xmpdn     pdb    pd     vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42   $ logic size; select and power-down are static in a phase
 xmpdp     pdb    pd     vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xmselan   selab  sela   vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
-xmselap   selab  sela   vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xmselbn   selbb  selb   vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
-xmselbp   selbb  selb   vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmstn     stb    st     vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmstp     stb    st     vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+* selab = nand(sela, stb), selaon = not selab
+xmselan1  selab  sela   selam  vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26   $ twice width for the series stack
+xmselan2  selam  stb    vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmselap1  selab  sela   vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmselap2  selab  stb    vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmselaon  selaon selab  vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmselaop  selaon selab  vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+* selbb = nand(selb, stb), selbon = not selbb
+xmselbn1  selbb  selb   selbm  vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmselbn2  selbm  stb    vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmselbp1  selbb  selb   vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmselbp2  selbb  stb    vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
+xmselbon  selbon selbb  vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmselbop  selbon selbb  vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
 * ------------------------------------------------------------------------------
 * Input select, lvt gates
 * ------------------------------------------------------------------------------
-xmapn     inp    sela   inap   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ input select into the preamplifier gates, near minimum size
+xmapn     inp    selaon inap   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ input select into the preamplifier gates, near minimum size
 xmapp     inp    selab  inap   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmann     inn    sela   inan   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmann     inn    selaon inan   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmanp     inn    selab  inan   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbpn     inp    selb   inbp   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbpn     inp    selbon inbp   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmbpp     inp    selbb  inbp   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmbnn     inn    selb   inbn   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmbnn     inn    selbon inbn   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmbnp     inn    selbb  inbn   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------

@@ -41,6 +41,17 @@ still open. The bench and corner that showed it are named.
    by more than 0.3% over the last 0.3 us fails the bench. The trim takes about 97 CPU-s at tt,
    64 s of it reading the netlist, and picks code 7 at tt and 13 at ss_cold, as the block benches do.
 
+1.5 Decided comparators flipped by the next stage's input
+   In the converter bench at tt (1 ns step) eight of the 64 codes were wrong by 11 to 50 LSB. On
+   the waveforms a shared comparator of pair 1-2 decided correctly at its strobe, and a few
+   nanoseconds later, while the strobe window was still open, its decision latch flipped (dl2
+   fell 6 ns after p1 rose, with a stage-2 input of +0.055 V against the -0.2 V threshold). The
+   input select had already switched the preamplifier to the other stage's input, whose swing
+   reached the regenerated latch. The same run at half the step gave every code within 1 LSB, so
+   the flip was marginal. Each select of a comparator is now gated off while st is high, so the
+   preamplifier holds the input it had at the strobe until the window closes. The comparator
+   bench figures are unchanged within 2 mV of trip point and 0.01 ns of decision time.
+
 2 Front amplifier
 -----------------
 
