@@ -45,12 +45,13 @@ SINE_START      = PD_HIGH + (APERTURE_FIRST + len(APERTURE_POINTS) + len(OVERRAN
 FLASH_AFTER_STROBE = 5e-9
 FLASH_AFTER_CAPTURE = 3e-9
 
-# KLU and ngspice's default reltol keep the 20.6 us record inside its CPU time. Runs at half the
-# step and at reltol 1e-4 are compared with this one in runs/converter_cpu.md.
+# KLU and ngspice's default reltol cut the record's CPU time by about five against the project's
+# reltol of 1e-4 (runs/converter_cpu.md, with the comparison at half the step).
 RELTOL = 1e-3
 
 # Trim: the tester writes each code with the clock stopped and reads mon once it has settled
 DWELL        = 1e-6
+TRIM_START   = PD_HIGH + 5e-6                    # pd high first, then start-up and code 0
 READ_SPAN    = 0.1e-6                            # mean of the last part of each dwell
 SETTLED      = 0.003                             # largest change over the last 0.3 of a dwell
 TRIM_STEP    = 10e-9
@@ -104,6 +105,10 @@ def source_slope(time, delta=0.1e-9):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
+def dwell_end(code):
+    return TRIM_START + code * DWELL
+
+
 def trim_words(vdd):
     """PWL sources that step the trim word through every code, one code a dwell."""
     lines = []
@@ -111,7 +116,7 @@ def trim_words(vdd):
         points = []
         for code in range(trim.CODES):
             level = vdd * trim.bits(code)[3 - bit]
-            points += [(code * DWELL + (2e-9 if code else 0.0), level), ((code + 1) * DWELL, level)]
+            points += [(dwell_end(code - 1) + 2e-9 if code else 0.0, level), (dwell_end(code), level)]
         lines.append(f"vtrim{bit} t{bit}s 0 {pwl(points, 1.0)}\nrtrim{bit} t{bit}s trim{bit} 1k")
     return "\n".join(lines)
 
@@ -122,7 +127,7 @@ def deck_text(corner, vvp=None, code=None, reltol=RELTOL):
     vdd = TRIM_SUPPLY if code is None else corner.vdd
     amplitude = AMPLITUDE / 2 if vvp else 0.0
     ramps = ramp_points() if vvp else [(0.0, 0.0), (1.0, 0.0)]
-    pd_source = f"pulse({vdd:.4g} 0 {PD_HIGH:.6g} 1n 1n 1 2)" if vvp else "0"
+    pd_source = f"pulse({vdd:.4g} 0 {PD_HIGH:.6g} 1n 1n 1 2)"
     clock = f"pulse(0 {vdd} {PERIOD / 4:.6g} 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})" if vvp else "0"
     if code is None:
         trims = trim_words(vdd)
@@ -202,8 +207,10 @@ def compile_logic(folder):
 # Runs
 # ------------------------------------------------------------------------------
 def trim_run(corner, reltol):
-    """The production trim at 27 C and 1.8 V, in this process and without the logic: every code in
-    turn with pd low and the clock stopped, mon read at the end of each dwell."""
+    """The production trim at 27 C and 1.8 V, in this process and without the logic: pd high, then
+    low, and every code in turn with the clock stopped, mon read at the end of each dwell. The
+    operating point is taken with pd high, as in the record, because with pd low it failed in a
+    mismatch sample."""
     deck = corner.folder / "trim.spice"
     deck.write_text(deck_text(corner, reltol=reltol))
     session = Session()
@@ -211,13 +218,13 @@ def trim_run(corner, reltol):
         session.load(deck)
         session.set_temperature(TRIM_TEMP)
         session.command("save time vmon#branch")
-        session.command(f"tran {TRIM_STEP:.6g} {trim.CODES * DWELL:.6g}")
+        session.command(f"tran {TRIM_STEP:.6g} {dwell_end(trim.CODES - 1):.6g}")
         time, current = session.vector("time"), -session.vector("vmon#branch")
     except SimulationError as error:
         fail(str(error))
     readings = []
     for code in range(trim.CODES):
-        end = (code + 1) * DWELL
+        end = dwell_end(code)
         span = (time >= end - READ_SPAN) & (time <= end)
         reading = float(np.mean(current[span]))
         earlier = float(measure.at(time, current, end - 0.3 * DWELL)[0])

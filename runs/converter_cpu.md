@@ -1,0 +1,61 @@
+# Converter bench CPU time and time step
+
+Written by hand from the figures that tb/converter.py printed (trim_cpu_s, record_cpu_s) and from
+`/usr/bin/time -v` around each run, on this machine with one ngspice thread a run and several runs
+at once. The runs of sections 1 to 3 were made outside CI on 2026-12-22 with the bench as of commit
+0c1868c (aperture ramps ahead of the sine, before the two samples beyond full scale), the front
+amplifier before its noise change (9b08f9d) and the comparator before its select gating
+(ce226ab). CI times the runs of the committed bench again, and its command logs hold their own
+trim_cpu_s and record_cpu_s.
+
+## 1 Ten cycles at ss_cold
+
+The design review asked for the CPU time of ten cycles at ss_cold before the full runs. The table
+below gives that run (`python3 -m tb.converter --cycles 10`, 0.4 us with pd high and ten cycles).
+
+| Part | CPU s |
+|---|---|
+| Trim, netlist read and sixteen codes in one transient | 98.7 |
+| Record of 2.4 us, netlist read, operating point and transient | 331.6 |
+| Whole run | 424.9 |
+
+About 64 s of each part is ngspice reading the netlist. The record then runs at about 110 CPU-s a
+microsecond, so the 20.6 us record was expected near 38 CPU-minutes, three times the 12 minutes
+that the design review set.
+
+## 2 Whole runs
+
+The table below gives the whole bench at each corner.
+
+| Corner | Trim CPU s | Record CPU s | Whole run CPU s | Wall time |
+|---|---|---|---|---|
+| ss_cold | 119.5 | 3218.4 | 3327.6 | 60 min |
+| ff_hot | 140.8 | 2590.6 | 2720.9 | 48 min |
+
+The bench's `minutes` in signoff/drumlin.toml is 112, twice the 56 CPU-minutes at ss_cold. The
+12-minute aim of the design review is missed by a factor of about 4.6. Where the time goes was
+measured on 1 us of the converter without its logic at tt: with KLU and reltol 1e-3 ngspice takes
+about 1,600 time points and 10,500 Newton iterations a microsecond, at about 4 ms an iteration
+for some 1,600 devices, where the default sparse solver and the project's reltol of 1e-4 took
+275 CPU-s for the same microsecond against 57 s with KLU and reltol 1e-3. A static deck (clock stopped) needs 2 iterations a point, so the cost
+lies in the switching events of each cycle. A time step capped at 2 ns instead of 1 ns, a larger
+vntol or abstol and a larger itl4 left the iteration count unchanged, Gear integration raised it
+by 40%, and trtol=14 lowered it by about 25%, which was not taken because the step-halving
+comparison below was made at the default.
+
+## 3 Step halving
+
+The table below compares the tt record at the bench's 1 ns step with the same record at 0.5 ns
+(`python3 -m tb.converter --step 0.5e-9`), both with reltol 1e-3.
+
+| Step | Record CPU s | Codes off the ideal by more than 1 LSB | Largest code error |
+|---|---|---|---|
+| 1 ns | 2720.8 | 8 | 50 LSB |
+| 0.5 ns | 2983.9 | 0 | 1 LSB |
+
+Halving the step moved 17 of the 64 codes. Eight of them were decisions of the shared
+comparators that flipped inside the strobe window at the 1 ns step (doc/failures.rst, 1.5), and
+the others lie next to them. The comparators' selects are now gated by the strobe. The
+comparison at reltol 1e-4 was started and stopped unfinished to free a core, so it is not made.
+
+SECTION_STEP2
