@@ -52,6 +52,14 @@ still open. The bench and corner that showed it are named.
    preamplifier holds the input it had at the strobe until the window closes. The comparator
    bench figures are unchanged within 2 mV of trip point and 0.01 ns of decision time.
 
+1.6 Trim operating point lost in one mismatch sample
+   In mismatch sample 1 at tt the operating point of the trim transient (pd low, clock stopped,
+   code 0) failed: gmin and source stepping failed, and the transient operating point stopped
+   with "timestep too small". Starting the trim with pd high, as the record does, gave an
+   operating point, but mon then did not settle within 0.3% in 10 us at code 0 (it moved by 0.4
+   to 0.5% at tt, ss_cold and in that sample, up and down). The trim keeps the pd-low start, and
+   sample 1 stays open in signoff/pending.
+
 2 Front amplifier
 -----------------
 

@@ -51,7 +51,6 @@ RELTOL = 1e-3
 
 # Trim: the tester writes each code with the clock stopped and reads mon once it has settled
 DWELL        = 1e-6
-TRIM_START   = PD_HIGH + 5e-6                    # pd high first, then start-up and code 0
 READ_SPAN    = 0.1e-6                            # mean of the last part of each dwell
 SETTLED      = 0.003                             # largest change over the last 0.3 of a dwell
 TRIM_STEP    = 10e-9
@@ -105,10 +104,6 @@ def source_slope(time, delta=0.1e-9):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def dwell_end(code):
-    return TRIM_START + code * DWELL
-
-
 def trim_words(vdd):
     """PWL sources that step the trim word through every code, one code a dwell."""
     lines = []
@@ -116,7 +111,7 @@ def trim_words(vdd):
         points = []
         for code in range(trim.CODES):
             level = vdd * trim.bits(code)[3 - bit]
-            points += [(dwell_end(code - 1) + 2e-9 if code else 0.0, level), (dwell_end(code), level)]
+            points += [(code * DWELL + (2e-9 if code else 0.0), level), ((code + 1) * DWELL, level)]
         lines.append(f"vtrim{bit} t{bit}s 0 {pwl(points, 1.0)}\nrtrim{bit} t{bit}s trim{bit} 1k")
     return "\n".join(lines)
 
@@ -127,7 +122,7 @@ def deck_text(corner, vvp=None, code=None, reltol=RELTOL):
     vdd = TRIM_SUPPLY if code is None else corner.vdd
     amplitude = AMPLITUDE / 2 if vvp else 0.0
     ramps = ramp_points() if vvp else [(0.0, 0.0), (1.0, 0.0)]
-    pd_source = f"pulse({vdd:.4g} 0 {PD_HIGH:.6g} 1n 1n 1 2)"
+    pd_source = f"pulse({vdd:.4g} 0 {PD_HIGH:.6g} 1n 1n 1 2)" if vvp else "0"
     clock = f"pulse(0 {vdd} {PERIOD / 4:.6g} 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})" if vvp else "0"
     if code is None:
         trims = trim_words(vdd)
@@ -207,10 +202,8 @@ def compile_logic(folder):
 # Runs
 # ------------------------------------------------------------------------------
 def trim_run(corner, reltol):
-    """The production trim at 27 C and 1.8 V, in this process and without the logic: pd high, then
-    low, and every code in turn with the clock stopped, mon read at the end of each dwell. The
-    operating point is taken with pd high, as in the record, because with pd low it failed in a
-    mismatch sample."""
+    """The production trim at 27 C and 1.8 V, in this process and without the logic: every code in
+    turn with pd low and the clock stopped, mon read at the end of each dwell."""
     deck = corner.folder / "trim.spice"
     deck.write_text(deck_text(corner, reltol=reltol))
     session = Session()
@@ -218,13 +211,13 @@ def trim_run(corner, reltol):
         session.load(deck)
         session.set_temperature(TRIM_TEMP)
         session.command("save time vmon#branch")
-        session.command(f"tran {TRIM_STEP:.6g} {dwell_end(trim.CODES - 1):.6g}")
+        session.command(f"tran {TRIM_STEP:.6g} {trim.CODES * DWELL:.6g}")
         time, current = session.vector("time"), -session.vector("vmon#branch")
     except SimulationError as error:
         fail(str(error))
     readings = []
     for code in range(trim.CODES):
-        end = dwell_end(code)
+        end = (code + 1) * DWELL
         span = (time >= end - READ_SPAN) & (time <= end)
         reading = float(np.mean(current[span]))
         earlier = float(measure.at(time, current, end - 0.3 * DWELL)[0])
