@@ -231,6 +231,19 @@ def trim_run(corner, reltol):
         fail(str(error))
 
 
+def trim_child(reltol):
+    """The trim in a process of its own, so that this one holds no circuit while the record runs."""
+    done = subprocess.run([sys.executable, "-m", "tb.converter", "--trim-only", "--reltol", repr(reltol)],
+                          cwd=ROOT, capture_output=True, text=True)
+    lines = done.stdout.splitlines()
+    print("\n".join(line for line in lines if not line.startswith("trim result: ")), flush=True)
+    result = [line for line in lines if line.startswith("trim result: ")]
+    if done.returncode != 0 or len(result) != 1:
+        fail(f"trim run: {done.stderr.strip()[-400:]}")
+    values = result[0].split()[2:]
+    return int(values[0]), [float(value) for value in values[1:]]
+
+
 # Residues, digits and strobes are kept so that a code error can be traced on the waveforms.
 RECORD_NODES = ["time", "v(clk)", "v(pd)", "v(vdda)", "v(vddd)", "v(vrefp)", "v(vrefn)", "v(vcm)", "v(iref)",
                 "v(mon)", "v(inp)", "v(inn)", "v(xcore.p1e)", "v(xcore.p2)", "v(xcore.st1)", "v(xcore.st2)",
@@ -399,11 +412,17 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, help="time a record of this many cycles after pd and stop")
     parser.add_argument("--step", type=float, default=STEP, help="tran TSTEP in seconds")
     parser.add_argument("--reltol", type=float, default=RELTOL, help="ngspice reltol")
+    parser.add_argument("--trim-only", action="store_true", help="trim, print the code and readings, and stop")
     args = parser.parse_args(argv)
 
     corner = Corner.from_environment()
+    if args.trim_only:
+        code, readings = trim_run(corner, args.reltol)
+        print("trim result: " + " ".join(repr(value) for value in [code, *readings]), flush=True)
+        return
+
     vvp = compile_logic(corner.folder)
-    code, readings = trim_run(corner, args.reltol)
+    code, readings = trim_child(args.reltol)
     figure("trim_code", code)
     trim_cpu = cpu_seconds()
     figure("trim_cpu_s", trim_cpu, "s")
