@@ -6,7 +6,7 @@ CONFIG := signoff/drumlin.toml
 SIM    := signoff sim $(CONFIG)
 BENCHES := settling stability noise startup trim comparator clockgen switches
 
-.PHONY: all test signoff pending logic $(BENCHES)
+.PHONY: all test signoff pending logic converter $(BENCHES)
 
 all: test
 
@@ -20,6 +20,13 @@ logic: | build
 
 	iverilog -g2012 -o build/align.vvp rtl/align.sv
 	yosys -q -p "read_slang rtl/align.sv; synth -top align"
+
+# ------------------------------------------------------------------------------
+# Main job: the whole converter at one corner, with its codes and code error
+# ------------------------------------------------------------------------------
+converter:
+	$(SIM) converter --corner $(CORNER) --samples 0 --out build/converter
+	@cat build/converter/spec/converter/$(CORNER)/command.log
 
 # ------------------------------------------------------------------------------
 # One bench at one corner: make settling CORNER=ss_cold

@@ -60,8 +60,9 @@ best figure.
        1.7 ns, 1.24 LSB at 1 MHz and -1 dBFS.
      - high
      - The stage-1 sampling instant is the p1e edge less an aperture delay measured at the same
-       corner by a separate two-slope ramp run.
-     - converter bench aperture_ns and aperture_spread_ns
+       corner by two-slope ramps at three levels. They are converted in the wake-up cycles of the
+       record's transient, ahead of the sine, and never fitted on the record's codes.
+     - converter bench aperture_ns; own row aperture_spread (at most 0.3 ns)
    * - R6
      - A differential-difference preamplifier driven by the 0.4 V flash threshold on one pair
        saturates, so the outer flash decisions rest on offset.
@@ -81,7 +82,9 @@ best figure.
      - The flash code had no latch, so it returned to reset before the logic captured it.
      - medium
      - A seventh decision latch holds the flash code from the end of p1.
-     - comparator bench (flash latch); converter bench with samples giving f = 0 and f = 3
+     - comparator bench (flash latch); converter bench: two samples beyond full scale must give
+       flash codes 3 and 0 and output codes 255 and 0, and the flash bits must hold from 5 ns
+       after their strobe to 3 ns after the capture edge in every cycle from the first ramp on
    * - R9
      - With pd low while the supplies ramp the wake-up counter starts unknown, and valid could
        rise before the bias has started.
@@ -94,7 +97,8 @@ best figure.
      - medium
      - Record until 64 valid codes and fail on early valid, fewer codes or unknowns, within
        12 minutes of one core a run.
-     - tests/test_converter_record.py; converter bench record_cpu_s
+     - tests/test_converter_record.py; runs/converter_cpu.md (ten cycles at ss_cold, then the
+       whole runs); converter bench trim_cpu_s and record_cpu_s
    * - R11
      - A part trimmed once keeps its code from 1.71 to 1.89 V, but the benches trimmed again at
        the run's supply. A part whose current moves 6% at 1.89 V would pass with 1.5% of

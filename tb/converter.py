@@ -38,7 +38,7 @@ RAMP_BEFORE     = 30e-9
 RAMP_AFTER      = 20e-9
 # Two samples beyond full scale follow, one cycle apart; only there does the flash see its outer
 # codes, because redundancy keeps an in-range residue within its middle thresholds.
-OVERRANGE       = [(0.9, 3, 255), (-0.9, 0, 0)]  # level V, flash code, output code
+OVERRANGE       = [(0.9, 3, 255), (-0.9, 0, 0)]  # level V, flash code and output code of an ideal part
 SINE_START      = PD_HIGH + (APERTURE_FIRST + len(APERTURE_POINTS) + len(OVERRANGE) + 3) * PERIOD
 
 # Flash output held from 5 ns after its strobe to 3 ns after the capture edge of the logic
@@ -370,24 +370,23 @@ def read_record(data, vdd, aperture_delay):
         codes.append(code_of(edges[0]))
         instants.append(edges[0] - aperture_delay)
 
-    # Flash codes and their hold, from the first aperture ramp on
+    # Flash codes and their hold, from the first aperture ramp on, and the samples beyond full
+    # scale: figures for rows of their own, not failures of the record
     settled = sampling_edges()[0] - PERIOD
     flash = [measure.logic(measure.at(time, data[f"v({name})"], rising), vdd) for name in FLASH]
     flash_codes = [sum(bit[k] for bit in flash) for k in range(rising.size)
                    if rising[k] > settled and all(bit[k] is not None for bit in flash)]
+    if not flash_codes:
+        failures.append("no flash code is known after start-up")
     strobes = measure.crossings(time, data["v(xcore.st1)"], vdd / 2, True)
-    moved = flash_moves(data, vdd, strobes[strobes > settled], rising)
-    if moved:
-        failures.append(f"the flash code moves within its hold window in {moved} cycles")
-    for wanted in (0, 3):
-        if wanted not in flash_codes:
-            failures.append(f"no sample of the record gives flash code {wanted}")
-    for (level, _, wanted), edge in zip(OVERRANGE, overrange_edges()):
+    extra = {"flash_moves": flash_moves(data, vdd, strobes[strobes > settled], rising),
+             "flash_min": min(flash_codes, default=None), "flash_max": max(flash_codes, default=None)}
+    for (level, _, _), edge, name in zip(OVERRANGE, overrange_edges(), ("overrange_high_code", "overrange_low_code")):
         near = p1e_fall[np.abs(p1e_fall - edge) < 20e-9]
-        got = code_of(near[0]) if near.size == 1 else None
-        if got != wanted:
-            failures.append(f"the sample at {level:+.1f} V gives code {got}, not {wanted}")
-    return codes, np.array(instants), failures, rise_cycles, flash_codes
+        extra[name] = code_of(near[0]) if near.size == 1 else None
+        if extra[name] is None:
+            failures.append(f"the sample at {level:+.1f} V has no known code")
+    return codes, np.array(instants), failures, rise_cycles, extra
 
 
 def power(data, start, stop):
@@ -444,15 +443,15 @@ def main(argv=None):
     figure("aperture_ns", delay * 1e9, "ns")
     figure("aperture_spread_ns", spread * 1e9, "ns")
 
-    codes, instants, failures, rise_cycles, flash_codes = read_record(data, corner.vdd, delay)
+    codes, instants, failures, rise_cycles, extra = read_record(data, corner.vdd, delay)
     print("codes: " + " ".join(map(str, codes)), flush=True)
     if failures:
         fail("; ".join(failures))
     volts = AMPLITUDE * np.sin(2 * np.pi * F_IN * (instants - SINE_START))
     print("ideal: " + " ".join(map(str, measure.ideal_code(volts))), flush=True)
     figure("valid_rise_cycles", rise_cycles)
-    figure("flash_min", min(flash_codes))
-    figure("flash_max", max(flash_codes))
+    for name, value in extra.items():
+        figure(name, value)
     figure("code_error_lsb", measure.code_error(codes, volts), "LSB")
     figure("power_mw", power(data, instants[0], instants[-1]) * 1e3, "mW")
     figure("cpu_s", cpu_seconds(), "s")

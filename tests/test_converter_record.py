@@ -85,14 +85,14 @@ def test_unknown_code_fails():
     assert any("unknown" in failure for failure in failures)
 
 
-def test_flash_changing_after_capture_edge_fails():
-    failures = converter.read_record(make_record(flash_late=True), VDD, 1e-9)[2]
-    assert any("hold window" in failure for failure in failures)
+def test_flash_changing_after_capture_edge_is_counted():
+    assert converter.read_record(make_record(), VDD, 1e-9)[4]["flash_moves"] == 0
+    assert converter.read_record(make_record(flash_late=True), VDD, 1e-9)[4]["flash_moves"] > 0
 
 
-def test_record_without_flash_code_3_fails():
-    failures = converter.read_record(make_record(flash_top=2), VDD, 1e-9)[2]
-    assert any("flash code 3" in failure for failure in failures)
+def test_record_without_flash_code_3_shows_in_flash_max():
+    assert converter.read_record(make_record(), VDD, 1e-9)[4]["flash_max"] == 3
+    assert converter.read_record(make_record(flash_top=2), VDD, 1e-9)[4]["flash_max"] == 2
 
 
 def test_aperture_ramps_come_before_the_sine_and_after_start_up():
@@ -124,12 +124,13 @@ def test_aperture_ramps_give_back_a_known_delay():
     assert spread < 0.02e-9
 
 
-def test_overrange_sample_with_a_wrong_code_fails():
+def test_overrange_sample_code_is_read_at_its_latency():
+    extra = converter.read_record(make_record(), VDD, 1e-9)[4]
+    assert (extra["overrange_high_code"], extra["overrange_low_code"]) == (255, 0)
     data = make_record()
     rising = np.arange(T / 4, converter.STOP, T)
     edge = converter.overrange_edges()[0]
     index = np.searchsorted(rising, edge) - 1 + converter.LATENCY
     window = (data["time"] > rising[index]) & (data["time"] < rising[index] + T)
     data["v(code0)"][window] = 0.0
-    failures = converter.read_record(data, VDD, 1e-9)[2]
-    assert any("+0.9 V gives code 254" in failure for failure in failures)
+    assert converter.read_record(data, VDD, 1e-9)[4]["overrange_high_code"] == 254

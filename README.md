@@ -68,19 +68,19 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/
 
 ## 4 Use
 
-Two commands set up a fresh machine of this kind and run the work. The first runs the main job,
-the whole sign-off of every bench at every corner, which ends in SIGNOFF OPEN while rows stand in
-signoff/pending. The second passes the tests. The converter bench (`python3 -m tb.converter`)
-joins the sign-off once its runs finish inside their time-out.
+Two commands set up a fresh machine of this kind. The first runs the main job, the converter
+bench at the typical corner. It trims the part, converts the aperture ramps and the 64-sample
+sine, and prints the trim code, the 64 codes beside the ideal ones, the code error, the aperture
+delay and the power. The second passes the tests.
 
 ```
-python3 -m pip install -r requirements.txt && make signoff
+python3 -m pip install -r requirements.txt && make converter CORNER=tt
 python3 -m pip install -r requirements.txt && make test
 ```
 
 Each bench runs alone at one corner with `make BENCH CORNER=tt` (or ss_cold, ff_hot), which calls
 `signoff sim signoff/drumlin.toml BENCH --corner CORNER`. `make signoff` runs every bench at every
-corner, and CI runs `.ci/run`.
+corner and ends in SIGNOFF OPEN while rows stand in signoff/pending, and CI runs `.ci/run`.
 
 ## 5 Files
 
