@@ -199,9 +199,10 @@ finding whose bench does not exist yet says so, and its rows stand in signoff/pe
        the bias block trims it first.
      - covered
    * - R5
-     - The aperture run belongs to the converter bench, which does not finish in its time-out
-       yet.
-     - open, listed
+     - aperture_ns 4.43, 5.00 and 3.82 ns, spread over the three input levels at most 0.021 ns
+       (own row aperture_spread met); with the instant at the p1e edge less that delay the code
+       error is 0, 0 and 1 LSB.
+     - covered
    * - R6
      - Trip errors 0.57, 1.86 and 1.69 mV (stages and flash), decision 3.26, 3.34 and 3.22 ns,
        with nominal devices; no mismatch run of the comparators yet.
@@ -212,15 +213,19 @@ finding whose bench does not exist yet says so, and its rows stand in signoff/pe
        preamplifier tails keep at least 0.23 V at ss_cold.
      - covered; fold-sink margin at ff_hot under 50 mV
    * - R8
-     - The flash latch exists and is in the comparator bench; the converter run with flash codes
-       0 and 3 does not exist yet.
+     - The flash bits hold through their window in every cycle at every corner (flash_hold met),
+       and the +0.9 V sample gives flash code 3 and output code 255 at every corner. The -0.9 V
+       sample gives output code 6 and 21 at tt and ss_cold and 0 at ff_hot, so flash code 0 is
+       seen at ff_hot only (rows flash_low and overrange_low).
      - open, listed
    * - R9
      - settle_us 2.45, 1.85 and 2.96 us after a ramp with pd high, pd current below 0.12 uA.
      - covered; Icarus reset test not written
    * - R10
-     - Record checks tested; the CPU time of the record is not measured yet.
-     - open, listed
+     - Record checks tested. Ten cycles at ss_cold took 425 CPU-s, and whole runs take 44 to
+       52 CPU-minutes (runs/converter_cpu.md), so the bench's time-out is 112 minutes and the
+       12-minute aim is missed by a factor of about four.
+     - covered, CPU aim missed
    * - R11
      - bias_error_pct at most 0.88%, 0.79% and 3.13% over 1.71, 1.8 and 1.89 V with the one
        code picked at 27 C and 1.8 V.

@@ -62,7 +62,7 @@ still open. The bench and corner that showed it are named.
 
 1.7 Runs killed for memory
    Each converter run held about 1.7 GB in the bench's own process, where the trim session kept
-   its circuit, and as much again in the record's process. With nine runs at once on this
+   its circuit, and as much again in the record's process. With eleven runs at once on this
    machine (23 GB), the kernel killed two record processes, which the bench then reported as a
    record run with no message. The trim now runs in a process of its own as well, so a run holds
    one circuit at a time.

@@ -93,4 +93,4 @@ corner and ends in SIGNOFF OPEN while rows stand in signoff/pending, and CI runs
 | signoff/ | Configurations, the copy of the locked limits, and the open items |
 | tests/ | Tests of the measurements, the trim procedure, the record checks and the bridged logic |
 | doc/ | Design review table and design failure notes |
-| runs/ | Generated records of runs made outside CI, each naming its generator |
+| runs/ | Records of runs made outside CI, each naming how it was made |

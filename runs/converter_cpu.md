@@ -2,11 +2,12 @@
 
 Written by hand from the figures that tb/converter.py printed (trim_cpu_s, record_cpu_s) and from
 `/usr/bin/time -v` around each run, on this machine with one ngspice thread a run and several runs
-at once. The runs of sections 1 to 3 were made outside CI on 2026-12-22 with the bench as of commit
-0c1868c (aperture ramps ahead of the sine, before the two samples beyond full scale), the front
+at once. Sections 1 to 3 give runs made outside CI on 2026-12-22 with the bench as of commit 0c1868c
+(aperture ramps ahead of the sine, before the two samples beyond full scale), the front
 amplifier before its noise change (9b08f9d) and the comparator before its select gating
-(ce226ab). CI times the runs of the committed bench again, and its command logs hold their own
-trim_cpu_s and record_cpu_s.
+(ce226ab). Section 4 gives the runs of the design as of ce226ab with the bench that CI runs,
+the trim then still in the bench's own process. CI times its own runs again, and its command
+logs hold their trim_cpu_s and record_cpu_s.
 
 ## 1 Ten cycles at ss_cold
 
@@ -25,7 +26,7 @@ that the design review set.
 
 ## 2 Whole runs
 
-The table below gives the whole bench at each corner.
+The table below gives the whole bench at the two outer corners. The run at tt is in section 3.
 
 | Corner | Trim CPU s | Record CPU s | Whole run CPU s | Wall time |
 |---|---|---|---|---|
@@ -58,4 +59,19 @@ comparators that flipped inside the strobe window at the 1 ns step (doc/failures
 the others lie next to them. The comparators' selects are now gated by the strobe. The
 comparison at reltol 1e-4 was started and stopped unfinished to free a core, so it is not made.
 
-SECTION_STEP2
+## 4 Runs of the current design
+
+The table below gives the runs of the design with the new front amplifier and the gated
+comparator selects, started at 23:32 to 23:34 on 2026-12-22 with seven to eleven runs at once.
+
+| Run | Trim CPU s | Record CPU s | Code error | Power |
+|---|---|---|---|---|
+| tt | 119.4 | 2767.9 | 0 LSB | 2.17 mW |
+| tt, mismatch sample 2 | 123.3 | 2825.0 | 1 LSB | 2.20 mW |
+| ss_cold | 122.3 | 2998.2 | 0 LSB | 2.97 mW |
+| ff_hot | 144.7 | 2502.8 | 1 LSB | 2.28 mW |
+
+Mismatch sample 1 stopped in the operating point of its trim (doc/failures.rst, 1.6). Sample 3
+and a second step-halving run at tt with the gated selects were killed by the kernel for memory
+when eleven runs held about 3.4 GB each (doc/failures.rst, 1.7), so the step halving is not yet
+shown on the current design.
