@@ -28,36 +28,42 @@ vrefp, vrefn --> ref_ladder --> comparator thresholds
 
 ## 2 Results
 
-Every leaf block is a transistor-level first cut on the SKY130 kit. The table below gives the
-figures of the block benches, all from the schematic, from the whole `.ci/run` on a clean clone
-of commit 88e7360 on 2026-12-22 (the sign-off of signoff/drumlin.toml and
-signoff/crossings.toml at tt, ss_cold and ff_hot). The converter is not assembled into a
-converting bench yet, so the rows that need it, the model and the noise estimate stand open in
-signoff/pending with their reasons.
+Every block is a transistor-level circuit on the SKY130 kit, and the whole converter converts on
+transistors at every corner. The table below gives the figures from the schematic, from the whole
+`.ci/run` on a clean clone of commit 0c87464 on 2026-12-23 (the sign-off of signoff/drumlin.toml
+and signoff/crossings.toml at tt, ss_cold and ff_hot, which took 57 minutes on 8 cores). No figure
+comes from the model, which is not built yet.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot) | Bench |
 |---|---|---|---|
-| settling | at most 80 ns | 49.0 / 51.0 / 40.7 ns | settling |
-| pm_stage1, pm_stage2 | at least 55 deg | 70.5, 69.4 / 76.8, 81.6 / 62.8, 60.4 deg | stability |
+| code_error_tt | at most 1 LSB | 0 LSB | converter |
+| code_error | at most 2 LSB | 0 / 0 / 1 LSB | converter |
+| code_error_mismatch, 3 samples at tt | at most 2 LSB | 1, 1 LSB; sample 1 gives no figure (open) | converter |
+| power | at most 4.5 mW | 2.16 mW | converter |
+| aperture_spread (own row), aperture delay | 0.3 ns | 0.009 / 0.002 / 0.021 ns; delay 4.43 / 5.00 / 3.82 ns | converter |
+| flash_hold, flash_high, overrange_high (own rows) | 0 moves, code 3, code 255 | met at every corner | converter |
+| flash_low, overrange_low (own rows) | code 0, code 0 | 1, 6 / 1, 21 / 0, 0 (open) | converter |
+| noise, at 105 C (estimate) | at most 350 uV | 304 / 283 / 326 uV | noise |
+| settling | at most 80 ns | 52.8 / 66.4 / 38.4 ns | settling |
+| pm_stage1, pm_stage2 | at least 55 deg | 70.1, 71.1 / 77.7, 84.8 / 62.1, 61.3 deg | stability |
 | pm_stage3 to pm_stage6 | at least 55 deg | 64.9 to 74.2 / 69.5 to 78.9 / 60.9 to 69.9 deg | stability |
-| pm_autozero | at least 55 deg | 87.7 / 88.0 / 87.4 deg | stability |
-| pm_common_mode | at least 45 deg | 52.9 / 64.5 / 61.8 deg | stability |
+| pm_autozero | at least 55 deg | 83.4 / 83.5 / 83.0 deg | stability |
+| pm_common_mode | at least 45 deg | 59.3 / 68.3 / 61.5 deg | stability |
 | startup | at most 5 us | 2.45 / 1.85 / 2.96 us | startup |
-| bias_trim, at 1.71 to 1.89 V | at most 5% | 0.88 / 0.79 / 3.13 % | trim |
-| bias_trim_mismatch, 16 samples at tt | at most 5% | 4.03 % | trim |
-| bias_trim_crossed (own row, ss and ff with the other resistor corner) | at most 5% | met | trim, crossings |
-| comparator trip, stage and flash (own rows) | 150 mV, 100 mV | 0.57 / 1.86 / 1.69 mV | comparator |
+| bias_trim, at 1.71 to 1.89 V | at most 5% | 1.62 / 1.26 / 3.52 % | trim |
+| bias_trim_mismatch, 16 samples at tt | at most 5% | 4.98 % | trim |
+| bias_trim_crossed (own row) | at most 5% | met | trim, crossings |
+| comparator trip, stage and flash (own rows) | 150 mV, 100 mV | 0.57 / 2.45 / 0.69 mV | comparator |
 | comparator decision (own row) | at most 5 ns | 3.26 / 3.34 / 3.22 ns | comparator |
 | clock gap, clock lead (own rows) | 1 ns, 0.5 ns | 2.00, 2.12 / 2.48, 2.50 / 1.72, 1.91 ns | clockgen |
-| stage-1 input switch, spread (own rows) | 320 ohm, 100 ohm | at most 110 ohm, spread at most 64.5 ohm | switches |
-| code_error_tt, code_error, power | 1 LSB, 2 LSB, 4.5 mW | not measured, open | converter |
-| noise | at most 350 uV | not measured, open | noise |
-| enob | at least 7.3 bit | not measured, open | model |
+| switch rows (own rows) | 320, 100, 1300, 640, 2600 ohm | met, stage-1 input at most 110 ohm | switches |
+| enob, model_agreement | 7.3 bit, 0.5 LSB | not measured, open | model |
 
-The supply currents at tt, against the budgets of the plan, are 450 uA for the front amplifier
-averaged over a period in the settling bench (450), 109 uA for each Miller amplifier (150),
-14 uA for each comparator (30), 17 uA for the clock generator (60) and 50 uA for the bias block
-(80).
+A converter run takes 46 to 55 CPU-minutes (runs/converter_cpu.md), about four times the 12
+minutes that the design review aimed at. The supply currents at tt, against the budgets of the
+plan, are 430 uA for the front amplifier averaged over a period in the settling bench (450),
+109 uA for each Miller amplifier (150), 14 uA for each comparator
+(30), 17 uA for the clock generator (60) and 50 uA for the bias block (80).
 
 ## 3 Tools
 
