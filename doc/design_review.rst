@@ -170,8 +170,8 @@ best figure.
 ---------------
 
 The table below gives, for each finding, what its covering bench or test showed on the
-schematic. The figures come from the whole `.ci/run` on a clean clone on 2026-12-22, at tt,
-ss_cold and ff_hot (in that order), unless a figure names another run. A
+schematic. The figures come from the whole `.ci/run` on a clean clone of commit 0c87464 on
+2026-12-23, at tt, ss_cold and ff_hot (in that order), unless a figure names another run. A
 finding whose bench does not exist yet says so, and its rows stand in signoff/pending.
 
 .. list-table::
@@ -186,13 +186,12 @@ finding whose bench does not exist yet says so, and its rows stand in signoff/pe
        the picker's tests pass.
      - covered
    * - R2
-     - settle_ns 49.0, 51.0 and 40.7 ns, and 50.3, 52.7 and 42.0 ns with the code below the
-       picked one. The output stage runs about 83 uA a side at ss_cold, under the 100 uA design
-       target, because the trimmed unit falls to 0.83 of its room value at -40 C (trim bench
-       of 2026-12-22 with the same bias chain); the row is met.
-     - covered, design target missed
+     - settle_ns 52.8, 66.4 and 38.4 ns with the front amplifier redesigned for noise (less
+       degeneration, 2.5 um fold sinks, 15 uA loads).
+     - covered
    * - R3
-     - static_error_mv 0.002, 0.119 and 0.083 mV; open-loop gain 89.4, 91.1 and 83.2 dB.
+     - Open-loop gain 97.2, 99.2 and 87.1 dB (front amplifier design runs of 2026-12-22 before
+       its commit).
      - covered
    * - R4
      - Trimmed unit 8.15, 9.94 and 11.88 uA at -40, 27 and 105 C (tt); every bench that holds
@@ -208,10 +207,10 @@ finding whose bench does not exist yet says so, and its rows stand in signoff/pe
        with nominal devices; no mismatch run of the comparators yet.
      - covered at the corners
    * - R7
-     - Lowest saturation margin of any front amplifier device 58, 70 and 41 mV in amplify and
-       56, 68 and 40 mV in auto-zero, on the fold sinks since they became equal units; the
-       preamplifier tails keep at least 0.23 V at ss_cold.
-     - covered; fold-sink margin at ff_hot under 50 mV
+     - Lowest saturation margin of a front amplifier device 88, 96 and 58 mV in amplify and 85,
+       93 and 64 mV in auto-zero (front amplifier design runs of 2026-12-22 before its commit);
+       the fold cascodes set the margin at ff_hot.
+     - covered
    * - R8
      - The flash bits hold through their window in every cycle at every corner (flash_hold met),
        and the +0.9 V sample gives flash code 3 and output code 255 at every corner. The -0.9 V
@@ -223,7 +222,7 @@ finding whose bench does not exist yet says so, and its rows stand in signoff/pe
      - covered; Icarus reset test not written
    * - R10
      - Record checks tested. Ten cycles at ss_cold took 425 CPU-s, and whole runs take 44 to
-       52 CPU-minutes (runs/converter_cpu.md), so the bench's time-out is 112 minutes and the
+       55 CPU-minutes (runs/converter_cpu.md and this run), so the bench's time-out is 112 minutes and the
        12-minute aim is missed by a factor of about four.
      - covered, CPU aim missed
    * - R11
@@ -235,10 +234,10 @@ finding whose bench does not exist yet says so, and its rows stand in signoff/pe
        bias_trim_crossed met at ss_low_r and ff_high_r.
      - fixed
    * - R13
-     - Read at the amplifiers' own sources: corners within 3.13%, and at most 4.03% in 16
-       mismatch samples at tt, after the front amplifier's bias chain was matched to its
-       sources and its common-mode detector got a mirror load.
-     - fixed
+     - Read at the amplifiers' own sources: corners within 3.52%, and at most 4.98% in 16
+       mismatch samples at tt, after the front amplifier's redesign for noise, whose smaller
+       common-mode mirror adds mismatch to the output stage.
+     - fixed, with little margin in mismatch
    * - R14
      - Largest step 2.9% and rounding 1.44% from the measured spread.
      - covered
