@@ -10,21 +10,21 @@
 * strobe window, flipped decided latches in the converter bench at tt.
 xmpdn     pdb    pd     vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42   $ logic size; select and power-down are static in a phase
 xmpdp     pdb    pd     vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xmstn     stb    st     vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmstn     stb    st     vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42   $ logic size, the strobe inverted for the select gates
 xmstp     stb    st     vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 * selab = nand(sela, stb), selaon = not selab
 xmselan1  selab  sela   selam  vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26   $ twice width for the series stack
 xmselan2  selam  stb    vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmselap1  selab  sela   vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmselap2  selab  stb    vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xmselaon  selaon selab  vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmselaon  selaon selab  vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42   $ logic size, drives two switch gates
 xmselaop  selaon selab  vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 * selbb = nand(selb, stb), selbon = not selbb
 xmselbn1  selbb  selb   selbm  vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmselbn2  selbm  stb    vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmselbp1  selbb  selb   vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 xmselbp2  selbb  stb    vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
-xmselbon  selbon selbb  vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xmselbon  selbon selbb  vssa   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42   $ logic size, drives two switch gates
 xmselbop  selbon selbb  vdda   vdda  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
 * ------------------------------------------------------------------------------
