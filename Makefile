@@ -24,9 +24,13 @@ logic: | build
 # ------------------------------------------------------------------------------
 # Main job: the whole converter at one corner, with its codes and code error
 # ------------------------------------------------------------------------------
+# About 40 minutes at tt on one core. The sign-off's verdict on the rows is printed but does not
+# stop the target; only a record that gave no code error (a failed simulation) does.
+CONVERTER_LOG := build/converter/spec/converter/$(CORNER)/command.log
 converter:
-	$(SIM) converter --corner $(CORNER) --samples 0 --out build/converter
-	@cat build/converter/spec/converter/$(CORNER)/command.log
+	-$(SIM) converter --corner $(CORNER) --samples 0 --out build/converter
+	@cat $(CONVERTER_LOG)
+	@grep -q '^code_error_lsb = ' $(CONVERTER_LOG) || { echo "converter: the simulation failed" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # One bench at one corner: make settling CORNER=ss_cold

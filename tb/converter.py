@@ -397,6 +397,14 @@ def power(data, start, stop):
     return measure.average_power(data["time"], pins, start, stop)
 
 
+def print_codes(instants, volts, codes):
+    """The record's codes beside the ideal quantizer's, one sample a line."""
+    print(f"{'sample':>6}  {'instant_us':>10}  {'input_mv':>8}  {'ideal':>5}  {'code':>5}  {'error':>5}", flush=True)
+    for index, (instant, volt, code, ideal) in enumerate(zip(instants, volts, codes, measure.ideal_code(volts))):
+        print(f"{index:>6}  {instant * 1e6:>10.4f}  {volt * 1e3:>8.1f}  {ideal:>5}  {code:>5}  {code - ideal:>+5}",
+              flush=True)
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -448,7 +456,7 @@ def main(argv=None):
     if failures:
         fail("; ".join(failures))
     volts = AMPLITUDE * np.sin(2 * np.pi * F_IN * (instants - SINE_START))
-    print("ideal: " + " ".join(map(str, measure.ideal_code(volts))), flush=True)
+    print_codes(instants, volts, codes)
     figure("valid_rise_cycles", rise_cycles)
     for name, value in extra.items():
         figure(name, value)

@@ -4,7 +4,7 @@
 import numpy as np
 
 from model.spice import SimulationError
-from tb.stability import blackman, lowest, margin, set_ac, tian
+from model.loop import blackman, lowest, margin, set_ac, tian
 
 # ------------------------------------------------------------------------------
 # Settings
