@@ -91,23 +91,29 @@ def aperture_delay(source, slope, sampled):
 # ------------------------------------------------------------------------------
 # Power
 # ------------------------------------------------------------------------------
+def time_average(time, wave, start, stop):
+    """Mean of wave over [start, stop], weighted by time, so that uneven time steps count fairly."""
+    time, wave = _arrays(time, wave)
+    if not stop > start:
+        raise MeasureError("the averaging window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the averaging window lies outside the record")
+    grid = np.linspace(start, stop, 20001)
+    return float(np.trapezoid(np.interp(grid, time, wave), grid) / (stop - start))
+
+
 def average_power(time, pins, start, stop):
     """Mean of the sum of V*I over [start, stop]; pins is a list of (volts, amperes into the macro)."""
     if not pins:
         raise MeasureError("no supply or reference pin given")
-    if not stop > start:
-        raise MeasureError("the power window is empty")
     time = _arrays(time)[0]
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError("the power window lies outside the record")
     total = np.zeros_like(time)
     for volts, amperes in pins:
         volts, amperes = _arrays(volts, amperes)
         if volts.size != time.size:
             raise MeasureError("a pin's waveform does not match the time axis")
         total += volts * amperes
-    grid = np.linspace(start, stop, 20001)
-    return float(np.trapezoid(np.interp(grid, time, total), grid) / (stop - start))
+    return time_average(time, total, start, stop)
 
 
 # ------------------------------------------------------------------------------

@@ -49,9 +49,13 @@ FLASH_AFTER_CAPTURE = 3e-9
 # reltol of 1e-4 (runs/converter_cpu.md, with the comparison at half the step).
 RELTOL = 1e-3
 
-# Trim: the tester writes each code with the clock stopped and reads mon once it has settled
+# Trim: the tester powers the part up with pd high, releases pd with the clock stopped, and
+# writes each code in turn, reading mon once it has settled. Starting from pd high gives every
+# mismatch draw an operating point; a start with pd low lost it in one draw.
+TRIM_PD_FALL = 0.2e-6
+TRIM_START   = 6e-6                              # start-up at code 0 before its own dwell
 DWELL        = 1e-6
-READ_SPAN    = 0.1e-6                            # mean of the last part of each dwell
+READ_SPAN    = 0.1e-6                            # time average over the last part of each dwell
 SETTLED      = 0.003                             # largest change over the last 0.3 of a dwell
 TRIM_STEP    = 10e-9
 
@@ -104,6 +108,11 @@ def source_slope(time, delta=0.1e-9):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
+def trim_end(code):
+    """End of the dwell of one code in the trim transient."""
+    return TRIM_START + (code + 1) * DWELL
+
+
 def trim_words(vdd):
     """PWL sources that step the trim word through every code, one code a dwell."""
     lines = []
@@ -111,7 +120,7 @@ def trim_words(vdd):
         points = []
         for code in range(trim.CODES):
             level = vdd * trim.bits(code)[3 - bit]
-            points += [(code * DWELL + (2e-9 if code else 0.0), level), ((code + 1) * DWELL, level)]
+            points += [(TRIM_START + code * DWELL + 2e-9 if code else 0.0, level), (trim_end(code), level)]
         lines.append(f"vtrim{bit} t{bit}s 0 {pwl(points, 1.0)}\nrtrim{bit} t{bit}s trim{bit} 1k")
     return "\n".join(lines)
 
@@ -122,7 +131,10 @@ def deck_text(corner, vvp=None, code=None, reltol=RELTOL):
     vdd = TRIM_SUPPLY if code is None else corner.vdd
     amplitude = AMPLITUDE / 2 if vvp else 0.0
     ramps = ramp_points() if vvp else [(0.0, 0.0), (1.0, 0.0)]
-    pd_source = f"pulse({vdd:.4g} 0 {PD_HIGH:.6g} 1n 1n 1 2)" if vvp else "0"
+    if vvp:
+        pd_source = f"pulse({vdd:.4g} 0 {PD_HIGH:.6g} 1n 1n 1 2)"
+    else:
+        pd_source = f"pwl(0 {vdd:.4g} {TRIM_PD_FALL:.6g} {vdd:.4g} {TRIM_PD_FALL + 1e-9:.6g} 0)"
     clock = f"pulse(0 {vdd} {PERIOD / 4:.6g} 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})" if vvp else "0"
     if code is None:
         trims = trim_words(vdd)
@@ -211,16 +223,17 @@ def trim_run(corner, reltol):
         session.load(deck)
         session.set_temperature(TRIM_TEMP)
         session.command("save time vmon#branch")
-        session.command(f"tran {TRIM_STEP:.6g} {trim.CODES * DWELL:.6g}")
+        session.command(f"tran {TRIM_STEP:.6g} {trim_end(trim.CODES - 1):.6g}")
         time, current = session.vector("time"), -session.vector("vmon#branch")
     except SimulationError as error:
         fail(str(error))
+    # The held pin's current rings from point to point under trapezoidal integration, so every
+    # reading is a time average rather than one point.
     readings = []
     for code in range(trim.CODES):
-        end = (code + 1) * DWELL
-        span = (time >= end - READ_SPAN) & (time <= end)
-        reading = float(np.mean(current[span]))
-        earlier = float(measure.at(time, current, end - 0.3 * DWELL)[0])
+        end = trim_end(code)
+        reading = measure.time_average(time, current, end - READ_SPAN, end)
+        earlier = measure.time_average(time, current, end - 0.3 * DWELL - READ_SPAN, end - 0.3 * DWELL)
         if abs(reading / earlier - 1) > SETTLED:
             fail(f"mon has not settled at code {code}: {earlier * 1e6:.4f} then {reading * 1e6:.4f} uA")
         readings.append(reading)

@@ -84,6 +84,28 @@ def test_average_power_sums_pins():
     assert watts == pytest.approx(1.8 * 2.01e-3 + 1.3e-4, rel=1e-4)
 
 
+def test_time_average_weights_uneven_steps():
+    time = np.array([0.0, 0.1, 1.0])
+    assert measure.time_average(time, np.array([0.0, 0.1, 1.0]), 0, 1) == pytest.approx(0.5, abs=1e-6)
+    assert measure.time_average(time, np.array([0.0, 1.0, 1.0]), 0, 1) == pytest.approx(0.95, abs=1e-6)
+
+
+def test_time_average_of_point_to_point_ringing_is_its_mean():
+    time = np.linspace(0, 1e-6, 101)
+    wave = 10e-6 + 0.4e-6 * (-1) ** np.arange(101)
+    assert measure.time_average(time, wave, 0.5e-6, 1e-6) == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_time_average_refuses_bad_window_and_garbled_wave():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(time, time, 0.5, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(time, time, -1, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(time, np.full(11, np.nan), 0, 1)
+
+
 def test_average_power_refuses_bad_window():
     time = np.linspace(0, 1, 11)
     with pytest.raises(measure.MeasureError):
