@@ -57,8 +57,15 @@ still open. The bench and corner that showed it are named.
    code 0) failed: gmin and source stepping failed, and the transient operating point stopped
    with "timestep too small". Starting the trim with pd high, as the record does, gave an
    operating point, but mon then did not settle within 0.3% in 10 us at code 0 (it moved by 0.4
-   to 0.5% at tt, ss_cold and in that sample, up and down). The trim keeps the pd-low start, and
-   sample 1 stays open in signoff/pending.
+   to 0.5% at tt, ss_cold and in that sample, up and down). The trim kept the pd-low start, and
+   sample 1 stayed open.
+
+   The movement was not the part's. The current of the source that holds mon rings from one time
+   point to the next under trapezoidal integration (8.32 and 8.24 uA in turn at tt, about 8.28 uA
+   on average, the operating point's reading), and the settling check compared a mean with one
+   point. The trim now starts with pd high, releases it at 0.2 us, holds code 0 for 6 us of
+   start-up, and reads every code as a time average over 0.1 us. Sample 1 then trims to code 7,
+   and the nominal part at tt reads within 0.04% of the operating points.
 
 1.7 Runs killed for memory
    Each converter run held about 1.7 GB in the bench's own process, where the trim session kept
