@@ -233,6 +233,14 @@ still open. The bench and corner that showed it are named.
    now 72 um2 at the same W/L, on two fingers with a shared drain to keep the output capacitance
    down, and the worst Miller source in 16 samples reads 1.8%.
 
+4.7 First fine decision missed at a crossing
+   At ff with high resistors and capacitors (1.89 V, 105 C) the comparator bench gave no trip
+   figures. The stage comparator's trip lay 1 mV inside the edge of its coarse bracket, and the
+   fine sweep began there, so its first decision came straight after the operating point, from
+   a latch that had not yet settled, and read low at 2 mV of overdrive. No later decision saw a
+   fall, and the measure failed. The fine ramp now holds three widths outside the bracket for one
+   period first. The trip error there is 8.2 mV, and tt is unchanged at 0.56 mV.
+
 5 Noise bench
 -------------
 

@@ -58,7 +58,9 @@ rpd     pdsrc   pd   1k
 * or a 2 mV square that flips at every strobe of its own.
 * coarse ramp: 53 mV steps out to 0.19 V, 10 mV steps within 30 mV of the nominal trip
 vramp     ramp     0  pwl(0 {-fine-coarse} {3*period} {-fine} {9*period} {fine} {12*period} {fine+coarse})
-vfine     fineramp 0  pwl(0 -1 {8*period} 1)
+* fine ramp: one period held outside the bracket, since the first decision after the
+* operating point starts from an unsettled latch and can miss a trip near the bracket's edge
+vfine     fineramp 0  pwl(0 -3 {period} -3 {period+1n} -1 {9*period} 1)
 vsquarea  squarea  0  pulse(-1 1 150n 1n 1n 199n {2*period})
 vsquareb  squareb  0  pulse(-1 1 50n  1n 1n 199n {2*period})
 vcoarse   usecoarse  0  1
@@ -237,7 +239,7 @@ alter vcenterfmiddle dc = $center_fmiddle
 alter vwidthfmiddle dc = $width_fmiddle
 alter vcenterflow dc = $center_flow
 alter vwidthflow dc = $width_flow
-tran 1n 1.62u 0 10n
+tran 1n 1.82u 0 10n
 let half = 0.5 * v(vdda)[0]
 meas tran seen_higha    when v(dha)=$&half rise=1 > /dev/null
 meas tran seen_highb    when v(dhb)=$&half fall=1 > /dev/null
