@@ -236,8 +236,8 @@ still open. The bench and corner that showed it are named.
 4.7 First fine decision missed at a crossing
    At ff with high resistors and capacitors (1.89 V, 105 C) the comparator bench gave no trip
    figures. The stage comparator's trip lay 1 mV inside the edge of its coarse bracket, and the
-   fine sweep began there, so its first decision came straight after the operating point, from
-   a latch that had not yet settled, and read low at 2 mV of overdrive. No later decision saw a
+   fine sweep began there. Its first decision, the first after the operating point, read low at
+   an input that the coarse sweep had decided high at 1 mV less, so no later decision saw a
    fall, and the measure failed. The fine ramp now holds three widths outside the bracket for one
    period first. The trip error there is 8.2 mV, and tt is unchanged at 0.56 mV.
 
