@@ -237,8 +237,8 @@ still open. The bench and corner that showed it are named.
    At ff with high resistors and capacitors (1.89 V, 105 C) the comparator bench gave no trip
    figures. The stage comparator's trip lay 1 mV inside the edge of its coarse bracket, and the
    fine sweep began there. Its first decision, the first after the operating point, read low at
-   an input that the coarse sweep had decided high at 1 mV less, so no later decision saw a
-   fall, and the measure failed. The fine ramp now holds three widths outside the bracket for one
+   an input about 3 mV above one that the coarse sweep had decided high, so no later decision
+   saw a fall, and the measure failed. The fine ramp now holds three widths outside the bracket for one
    period first. The trip error there is 8.2 mV, and tt is unchanged at 0.56 mV.
 
 5 Noise bench
