@@ -6,7 +6,7 @@ CONFIG := signoff/drumlin.toml
 SIM    := signoff sim $(CONFIG)
 BENCHES := settling stability noise startup trim comparator clockgen switches
 
-.PHONY: all test signoff pending logic converter $(BENCHES)
+.PHONY: all test signoff pending crossings logic converter $(BENCHES)
 
 all: test
 
@@ -47,6 +47,14 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI (runs/crossings.md)
+# ------------------------------------------------------------------------------
+CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_cold_low_rc,ff_hot_high_rc
+JOBS      ?= 3
+crossings:
+	signoff sim runs/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 build:
 	mkdir -p build
