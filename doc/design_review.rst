@@ -10,7 +10,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had the specification and the plan
 and no part in either. They worked concrete cases by hand, and no circuit was simulated at that
-stage. Two cases from a second reading of the plan are entered as R11 and R12. The table below
+stage. Two cases from a second reading of the plan are entered as R11 and R12. R20 to R26 come from
+runs of the landed design at commit 5ccf2b9, and R30 and R33 from a reading of the plan's
+remaining parts. The table below
 gives each failing case, its severity, the fix taken in the design and the bench, figure or test
 that covers it. Where a covering figure is not met yet, its row stands in signoff/pending with the
 best figure.
@@ -165,6 +167,72 @@ best figure.
      - low
      - Input pair at a gm/Id of 18 or more, or a tail at 13 or more with a larger gate.
      - settling bench sat_margin_autozero_mv at ss_cold
+   * - R20
+     - The trimmed bias held in mismatch by the draw. The row's 16 draws gave 4.98% at worst,
+       but 48 draws at tt gave 7.60% and 6.06% in two parts, mean near 2.9% and sigma 1.41%.
+       Both were the front amplifier's output stage with both sides high together, a
+       common-mode error of replica, output devices and common-mode detector.
+     - high
+     - Output-stage current set so that mean plus three sigma over 48 draws is at most 5%
+       (aim 4%), with noise, settling and phase margins kept.
+     - trim bench over 48 draws at tt outside CI (runs/bias_mismatch.md), each source's sigma
+       printed; bias_trim_mismatch over its 16 draws in CI
+   * - R21
+     - Over-range input was not clipped. After the +0.9 V sample the Miller amplifier of pair
+       3-4 sat at +1.70 V, and in the next p2 stage 3 reached only -0.42 V of the -1.6 V it had
+       to drive, so the -0.9 V sample gave code 6 at tt and 21 at ss_cold.
+     - medium
+     - The shared amplifiers recover from either saturated output within a phase, and the
+       record keeps the +0.9 V then -0.9 V sequence.
+     - converter bench flash_low, overrange_low and overrange_high at every corner and sample;
+       overrange bench at every corner
+   * - R22
+     - Mismatch sample 1 of the converter gave no figure, because the operating point of its
+       trim transient failed.
+     - medium
+     - The trim reads mon in a state that every draw can solve, as a tester would read it.
+     - converter bench, three mismatch samples
+   * - R23
+     - A converter run cost 36 to 56 CPU-minutes, CI took 57 minutes on 8 cores, and the
+       sign-off's 320 CPU-minutes would overrun CI's 120 minutes on 2 cores.
+     - high
+     - At most 25 CPU-minutes a converter run at the slowest corner and 200 CPU-minutes for
+       the whole sign-off with its planted faults, each lever measured on a whole record.
+     - runs/converter_cpu.md at every corner, with the CI time
+   * - R24
+     - The main job ran for 37 minutes and ended in a make error without the table of codes,
+       because `signoff sim` exits non-zero while an own row is missed.
+     - medium
+     - The main job states its time, prints trim code, codes beside the ideal ones, code error
+       and power whatever the rows say, and fails only on a failed simulation.
+     - the README's first command on a clean clone
+   * - R25
+     - The fold sinks kept 40 mV of saturation margin at ff_hot, and the amplify path 36 mV at
+       ss, 1.71 V and 105 C.
+     - medium
+     - At least 50 mV for every signal-path device at every corner and crossing, as an own row
+       of the settling bench.
+     - settling bench saturation_margin at every corner; crossings run (runs/crossings.md)
+   * - R26
+     - Halving the record's step had been shown to move no code only on an earlier design.
+     - low
+     - One run at half the step at tt on the final design.
+     - runs/converter_cpu.md
+   * - R30
+     - An extracted netlist renumbers its devices, so benches that probe front_amp devices by
+       instance name (trim, noise, saturation margins) would stop once the core is drawn.
+     - high
+     - Each bench finds a device by its terminal nets and type, fingers summed, with a test
+       that the lookup reads the same values as the instance names on the schematic.
+     - tests/test_devices.py and tests/test_devices_schematic.py; trim, noise and settling at
+       every corner
+   * - R33
+     - The CPU of the later parts (model, drawn core, flow, planted faults) adds up past a
+       2-core CI.
+     - high
+     - One ceiling for every issue, the whole sign-off with its planted faults within
+       200 CPU-minutes.
+     - sign-off CPU recorded in runs/converter_cpu.md at each issue's end
 
 2 Covering runs
 ---------------
