@@ -6,7 +6,7 @@ CONFIG := signoff/drumlin.toml
 SIM    := signoff sim $(CONFIG)
 BENCHES := settling stability noise startup trim comparator clockgen switches
 
-.PHONY: all test signoff pending logic converter $(BENCHES)
+.PHONY: all test test-schematic signoff pending logic converter $(BENCHES)
 
 all: test
 
@@ -15,6 +15,10 @@ all: test
 # ------------------------------------------------------------------------------
 test: logic
 	python3 -m pytest -q tests
+
+# net lookup against instance names on the schematic at tt, about a minute
+test-schematic:
+	python3 -m pytest -q -m schematic tests
 
 logic: | build
 

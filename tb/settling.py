@@ -7,7 +7,7 @@ import resource
 
 import numpy as np
 
-from model import trim
+from model import devices, trim
 from model.bench import REFERENCE_SOURCES, TRIM_SOURCES, Corner, fail, figure, run_corner, trim_part
 from model.spice import SimulationError
 from tb.stability import SteadySession
@@ -38,9 +38,43 @@ SUPPLIES = ["vamp", "vsupa", "vsupd"]
 TRIMS    = ["vtrim3", "vtrim2", "vtrim1", "vtrim0"]
 PHASES   = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
 
-MUST_SATURATE_PREAMP = ("tail", "in1", "in2", "sk1a", "sk2a", "nc1", "nc2", "pc1", "pc2", "ld1", "ld2",
-                        "cs1", "cs2")
-MUST_SATURATE_OUTPUT = ("onp", "onn", "opp", "opn")
+SATURATION_MARGIN = 0.05   # V, least vds - vdsat of a device that carries the signal or its bias
+
+# ------------------------------------------------------------------------------
+# Devices that must stay saturated
+# ------------------------------------------------------------------------------
+# Found by type and nets (drain, gate, source, body), since an extracted netlist renumbers
+# instances. The selection and auto-zero switches are left out: they carry no DC current.
+PMOS = "sky130_fd_pr__pfet_01v8_lvt"
+NMOS = "sky130_fd_pr__nfet_01v8_lvt"
+INPUTS = {"a": ("vgap", "vgan"), "b": ("vgbp", "vgbn")}
+
+
+def preamp_devices(x):
+    inp, inn = INPUTS[x]
+    return [
+        (f"{x} tail",         PMOS, f"tail_{x}",    "ib",         "vdda",         "vdda"),
+        (f"{x} input 1",      PMOS, f"fold_{x}1",   inp,          f"source_{x}1", f"tail_{x}"),
+        (f"{x} input 2",      PMOS, f"fold_{x}2",   inn,          f"source_{x}2", f"tail_{x}"),
+        (f"{x} fold sink 1",  NMOS, f"fold_{x}1",   f"control_{x}", "vssa",       "vssa"),
+        (f"{x} fold sink 2",  NMOS, f"fold_{x}2",   f"control_{x}", "vssa",       "vssa"),
+        (f"{x} cascode n1",   NMOS, f"out_{x}n",    "cascode_n",  f"fold_{x}1",   "vssa"),
+        (f"{x} cascode n2",   NMOS, f"out_{x}p",    "cascode_n",  f"fold_{x}2",   "vssa"),
+        (f"{x} cascode p1",   PMOS, f"out_{x}n",    "replica",    f"load_{x}1",   f"load_{x}1"),
+        (f"{x} cascode p2",   PMOS, f"out_{x}p",    "replica",    f"load_{x}2",   f"load_{x}2"),
+        (f"{x} load 1",       PMOS, f"load_{x}1",   "ib",         "vdda",         "vdda"),
+        (f"{x} load 2",       PMOS, f"load_{x}2",   "ib",         "vdda",         "vdda"),
+        (f"{x} cm source 1",  PMOS, f"common_{x}1", "ib",         "vdda",         "vdda"),
+        (f"{x} cm source 2",  PMOS, f"common_{x}2", "ib",         "vdda",         "vdda"),
+    ]
+
+
+OUTPUT_DEVICES = [
+    ("output p",      NMOS, "outp", "gate_p",    "vssa", "vssa"),
+    ("output n",      NMOS, "outn", "gate_n",    "vssa", "vssa"),
+    ("output load p", PMOS, "outp", "load_gate", "vdda", "vdda"),
+    ("output load n", PMOS, "outn", "load_gate", "vdda", "vdda"),
+]
 
 
 # ------------------------------------------------------------------------------
@@ -181,16 +215,13 @@ bh2n  vg2n  0  i = (v(vg2n) - v(xamp.out_bp)) * (time > 0 ? {HOLD_TRAN:g} : {HOL
 # ------------------------------------------------------------------------------
 # Measures
 # ------------------------------------------------------------------------------
-def device(preamp_or_stage, name):
-    instance = f"xm{preamp_or_stage}{name}" if preamp_or_stage else f"xm{name}"
-    kind = "pfet" if name[:2] in ("ta", "in", "pc", "ld", "cs", "op") or name == "tail" else "nfet"
-    return f"@m.xamp.{instance}.msky130_fd_pr__{kind}_01v8_lvt"
-
-
-def margin_vectors():
-    devices = [device(x, n) for x in "ab" for n in MUST_SATURATE_PREAMP]
-    devices += [device("", n) for n in MUST_SATURATE_OUTPUT]
-    return devices
+def margin_devices(netlist):
+    """{owner: [(label, Device)]}: each preamplifier's devices under a and b, the output stage under out."""
+    found = {}
+    for owner, table in (("a", preamp_devices("a")), ("b", preamp_devices("b")), ("out", OUTPUT_DEVICES)):
+        found[owner] = [(label, netlist.find("front_amp", kind, drain, gate, source, body))
+                        for label, kind, drain, gate, source, body in table]
+    return found
 
 
 def settle(time, residue, start, stop, ideal):
@@ -219,13 +250,13 @@ def digit(time, session, when, vdd):
     return sum(int(at(time, session.vector(name), when) > vdd / 2) for name in ("dh1", "dl1"))
 
 
-def run(session, corner, code):
+def run(session, corner, code, found):
     """One transient at the corner with the given trim code."""
     run_corner(session, corner, SUPPLIES, TRIMS, code)
-    devices = margin_vectors()
     session.command("save outp outn inp inn dh1 dl1 vamp#branch")
-    for d in devices:
-        session.command(f"save {d}[vds] {d}[vdsat]")
+    for owner in found.values():
+        for _, device in owner:
+            session.command("save " + " ".join(device.vectors("xamp", "vds") + device.vectors("xamp", "vdsat")))
     session.command(f"tran 0.1n {STOP:.6g} 0 0.2n")
 
     time = session.vector("time")
@@ -248,21 +279,19 @@ def run(session, corner, code):
     amplify, autozero = [], []
     for when, active, idle in ((STEPS["rise"] * PERIOD + P2_RISE + HIGH - EARLY - 1e-9, "a", "b"),
                                (STEPS["rise"] * PERIOD + P1_RISE + HIGH - EARLY - 1e-9, "b", "a")):
-        for d in devices:
-            margin = (abs(at(time, session.vector(f"{d}[vds]"), when))
-                      - abs(at(time, session.vector(f"{d}[vdsat]"), when)))
-            owner = d.split(".")[2][2]
-            if d.split(".")[2][2:4] in ("on", "op") or owner == active:
-                amplify.append((margin, d.split(".")[2]))
-            elif owner == idle:
-                autozero.append((margin, d.split(".")[2]))
+        for owner, margins, state in (("out", amplify, f"{active} amplifying"), (active, amplify, "amplify"),
+                                      (idle, autozero, "auto-zero")):
+            for label, device in found[owner]:
+                values = [(at(time, session.vector(vds), when), at(time, session.vector(vdsat), when))
+                          for vds, vdsat in zip(device.vectors("xamp", "vds"), device.vectors("xamp", "vdsat"))]
+                margins.append((devices.saturation_margin(values), f"{label} ({state})"))
 
     window = (time >= STEPS["fall"] * PERIOD) & (time <= (STEPS["fall"] + 1) * PERIOD)
     supply = -np.trapezoid(session.vector("vamp#branch")[window], time[window]) / PERIOD
     for mode, margins in (("amplify", amplify), ("auto-zero", autozero)):
         print(f"lowest saturation margins, {mode}: "
               + ", ".join(f"{name} {value * 1e3:.0f} mV" for value, name in sorted(margins)[:3]))
-    return results, min(amplify)[0], min(autozero)[0], supply
+    return results, min(amplify), min(autozero), supply
 
 
 # ------------------------------------------------------------------------------
@@ -274,11 +303,12 @@ def main():
     deck.write_text(deck_text(corner))
     session = SteadySession()
     try:
+        found = margin_devices(devices.Netlist.from_file(corner.netlist))
         session.load(deck)
         code, _ = trim_part(session, SUPPLIES, TRIMS, "vmon")
-        picked, margin_amplify, margin_autozero, supply = run(session, corner, code)
-        below, _, _, _ = run(session, corner, max(code - 1, 0))
-    except (SimulationError, trim.TrimError) as error:
+        picked, margin_amplify, margin_autozero, supply = run(session, corner, code, found)
+        below, _, _, _ = run(session, corner, max(code - 1, 0), found)
+    except (SimulationError, trim.TrimError, devices.DeviceError) as error:
         fail(str(error))
 
     for name, (settle_time, end_error) in picked.items():
@@ -287,8 +317,11 @@ def main():
     figure("settle_ns", max(t for t, _ in picked.values()) * 1e9, "ns, row at most 80")
     figure("static_error_mv", max(e for _, e in picked.values()) * 1e3, "mV")
     figure("settle_ns_code_below", max(t for t, _ in below.values()) * 1e9, "ns")
-    figure("sat_margin_amplify_mv", margin_amplify * 1e3, "mV")
-    figure("sat_margin_autozero_mv", margin_autozero * 1e3, "mV")
+    lowest = min(margin_amplify, margin_autozero)
+    print(f"lowest saturation margin: {lowest[1]}, {lowest[0] * 1e3:.1f} mV")
+    figure("sat_margin_mv", lowest[0] * 1e3, f"mV, at least {SATURATION_MARGIN * 1e3:.0f}")
+    figure("sat_margin_amplify_mv", margin_amplify[0] * 1e3, "mV")
+    figure("sat_margin_autozero_mv", margin_autozero[0] * 1e3, "mV")
     figure("front_amp_ua", supply * 1e6, f"uA, budget {BUDGET_UA:.0f}")
     usage = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu {usage.ru_utime + usage.ru_stime:.1f} s")

@@ -3,9 +3,7 @@
 # ==============================================================================
 """Trim bench: the trim procedure at 27 C and 1.8 V, then the amplifier sources at the run's corner."""
 
-import re
-
-from model import trim
+from model import devices, trim
 from model.bench import TRIM_SOURCES, Corner, fail, figure, operating_point, run_corner, trim_part
 from model.spice import Session, SimulationError
 
@@ -25,63 +23,55 @@ DIFF_LIMIT = 0.1                     # V, largest output difference of a closed 
 # ------------------------------------------------------------------------------
 # Each row is a source that the bias block sets inside an amplifier. Its target is the
 # 10 uA unit times the ratios of W/L along its mirror chain, read from the netlist that
-# is simulated, so a resized device moves its target with it.
+# is simulated, so a resized device moves its target with it. Devices are found by type
+# and nets (drain, gate, source, body), since an extracted netlist renumbers instances.
 AMPLIFIERS = {"xfa": "front_amp", "xm34": "miller_amp", "xm56": "miller_amp"}
-MILLER_LOADS_P = ("xmloadp1", "xmloadp2", "xmloadp3", "xmloadp4")
-MILLER_LOADS_N = ("xmloadn1", "xmloadn2", "xmloadn3", "xmloadn4")
+PMOS = "sky130_fd_pr__pfet_01v8_lvt"
+NMOS = "sky130_fd_pr__nfet_01v8_lvt"
+
+FRONT_REFERENCE = (PMOS, "reference",     "ib",      "vdda", "vdda")
+FRONT_REPLICA   = (PMOS, "replica_top",   "ib",      "vdda", "vdda")
+REPLICA         = (NMOS, "replica_drain", "replica", "vssa", "vssa")
+FRONT_TAIL_A    = (PMOS, "tail_a",        "ib",      "vdda", "vdda")
+FRONT_TAIL_B    = (PMOS, "tail_b",        "ib",      "vdda", "vdda")
+FRONT_OUTPUT_P  = (NMOS, "outp",          "gate_p",  "vssa", "vssa")
+FRONT_OUTPUT_N  = (NMOS, "outn",          "gate_n",  "vssa", "vssa")
+MILLER_REFERENCE = (PMOS, "ib",   "ib", "vdda", "vdda")
+MILLER_TAIL      = (PMOS, "tail", "ib", "vdda", "vdda")
+MILLER_LOAD_P    = (PMOS, "outp", "ib", "vdda", "vdda")
+MILLER_LOAD_N    = (PMOS, "outn", "ib", "vdda", "vdda")
+
 SOURCES = [
-    # label                     instance  measured devices   chain of (sources, reference)
-    ("front_amp tail a",        "xfa",    ("xmatail",),      [(("xmatail",), "xmref")]),
-    ("front_amp tail b",        "xfa",    ("xmbtail",),      [(("xmbtail",), "xmref")]),
-    ("front_amp output p",      "xfa",    ("xmonp",),        [(("xmrsrc",), "xmref"), (("xmonp",), "xmrep")]),
-    ("front_amp output n",      "xfa",    ("xmonn",),        [(("xmrsrc",), "xmref"), (("xmonn",), "xmrep")]),
-    ("miller_amp 34 tail",      "xm34",   ("xmtail",),       [(("xmtail",), "xmref")]),
-    ("miller_amp 34 output p",  "xm34",   MILLER_LOADS_P,    [(MILLER_LOADS_P, "xmref")]),
-    ("miller_amp 34 output n",  "xm34",   MILLER_LOADS_N,    [(MILLER_LOADS_N, "xmref")]),
-    ("miller_amp 56 tail",      "xm56",   ("xmtail",),       [(("xmtail",), "xmref")]),
-    ("miller_amp 56 output p",  "xm56",   MILLER_LOADS_P,    [(MILLER_LOADS_P, "xmref")]),
-    ("miller_amp 56 output n",  "xm56",   MILLER_LOADS_N,    [(MILLER_LOADS_N, "xmref")]),
+    # label                     instance  measured          chain of (source, reference)
+    ("front_amp tail a",        "xfa",    FRONT_TAIL_A,     [(FRONT_TAIL_A, FRONT_REFERENCE)]),
+    ("front_amp tail b",        "xfa",    FRONT_TAIL_B,     [(FRONT_TAIL_B, FRONT_REFERENCE)]),
+    ("front_amp output p",      "xfa",    FRONT_OUTPUT_P,   [(FRONT_REPLICA, FRONT_REFERENCE), (FRONT_OUTPUT_P, REPLICA)]),
+    ("front_amp output n",      "xfa",    FRONT_OUTPUT_N,   [(FRONT_REPLICA, FRONT_REFERENCE), (FRONT_OUTPUT_N, REPLICA)]),
+    ("miller_amp 34 tail",      "xm34",   MILLER_TAIL,      [(MILLER_TAIL, MILLER_REFERENCE)]),
+    ("miller_amp 34 output p",  "xm34",   MILLER_LOAD_P,    [(MILLER_LOAD_P, MILLER_REFERENCE)]),
+    ("miller_amp 34 output n",  "xm34",   MILLER_LOAD_N,    [(MILLER_LOAD_N, MILLER_REFERENCE)]),
+    ("miller_amp 56 tail",      "xm56",   MILLER_TAIL,      [(MILLER_TAIL, MILLER_REFERENCE)]),
+    ("miller_amp 56 output p",  "xm56",   MILLER_LOAD_P,    [(MILLER_LOAD_P, MILLER_REFERENCE)]),
+    ("miller_amp 56 output n",  "xm56",   MILLER_LOAD_N,    [(MILLER_LOAD_N, MILLER_REFERENCE)]),
 ]
 
 
-def device_sizes(netlist):
-    """{cell: {instance: (model, w, l)}} for every transistor in the netlist."""
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    cells, cell = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            cell = words[1]
-            cells[cell] = {}
-        elif words[0].lower() == ".ends":
-            cell = None
-        elif cell and words[0].lower().startswith("xm"):
-            values = dict(re.findall(r"(\w+)=([-+.\deE]+)", line))
-            model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
-            if model and "w" in values and "l" in values:
-                cells[cell][words[0].lower()] = (model, float(values["w"]), float(values["l"]))
-    return cells
+def measured_devices(netlist):
+    """The Device of each row of SOURCES."""
+    return [netlist.find(AMPLIFIERS[instance], *nets) for _, instance, nets, _ in SOURCES]
 
 
 def targets(netlist):
     """Target current of every row of SOURCES, in amperes."""
-    cells = device_sizes(netlist)
     result = []
     for label, instance, _, chain in SOURCES:
-        devices = cells.get(AMPLIFIERS[instance])
-        if not devices:
-            raise SimulationError(f"{AMPLIFIERS[instance]} is not in {netlist}")
         ratio = 1.0
-        for sources, reference in chain:
-            missing = [name for name in (*sources, reference) if name not in devices]
-            if missing:
-                raise SimulationError(f"{label}: {', '.join(missing)} not in {AMPLIFIERS[instance]}")
-            model, width, length = devices[reference]
-            if any(devices[name][0] != model or devices[name][2] != length for name in sources):
+        for source_nets, reference_nets in chain:
+            source = netlist.find(AMPLIFIERS[instance], *source_nets)
+            reference = netlist.find(AMPLIFIERS[instance], *reference_nets)
+            if source.kind != reference.kind or source.length != reference.length:
                 raise SimulationError(f"{label}: mirror of unequal device type or length")
-            ratio *= sum(devices[name][1] for name in sources) / width
+            ratio *= source.width / reference.width
         result.append(trim.TARGET_A * ratio)
     return result
 
@@ -195,12 +185,8 @@ def patient_operating_point(session):
         operating_point(session)
 
 
-def delivered(session, models):
-    readings = []
-    for _, instance, devices, _ in SOURCES:
-        readings.append(sum(drain_current(session, f"{instance}.{device}", models[(instance, device)])
-                            for device in devices))
-    return readings
+def delivered(session, measured):
+    return [abs(devices.current(session, instance, device)) for (_, instance, _, _), device in zip(SOURCES, measured)]
 
 
 def main():
@@ -209,10 +195,9 @@ def main():
     deck.write_text(deck_text(corner))
     session = Session()
     try:
-        wanted = targets(corner.netlist)
-        cells = device_sizes(corner.netlist)
-        models = {(instance, device): cells[AMPLIFIERS[instance]][device][0]
-                  for _, instance, devices, _ in SOURCES for device in devices}
+        netlist = devices.Netlist.from_file(corner.netlist)
+        wanted = targets(netlist)
+        measured = measured_devices(netlist)
         session.load(deck)
 
         code, readings = trim_part(session, SUPPLIES, TRIMS, "vmon")
@@ -222,9 +207,11 @@ def main():
 
         run_corner(session, corner, SUPPLIES, TRIMS, code)
         settle_operating_point(session)
-        currents = delivered(session, models)
+        currents = delivered(session, measured)
+        # One line a source, so that a mismatch run can be gathered source by source (tb/bias_mismatch.py).
         for (label, _, _, _), value, target in zip(SOURCES, currents, wanted):
-            print(f"source {label:<24} {value * 1e6:9.4f} uA against {target * 1e6:7.4g} uA", flush=True)
+            print(f"source {label:<24} {value * 1e6:9.4f} uA against {target * 1e6:7.4g} uA, "
+                  f"error {100 * (value / target - 1):+.3f} %", flush=True)
         figure("bias_error_pct", 100 * trim.worst_error(currents, wanted), "%")
         figure("bias_ua", -session.value("vsupa#branch") * 1e6, f"uA, budget {BUDGET_UA} uA")
 
@@ -232,7 +219,7 @@ def main():
             session.set_temperature(celsius)
             patient_operating_point(session)
             figure(f"unit_{label}_ua", drain_current(session, UNIT_DEVICE, "sky130_fd_pr__nfet_01v8") * 1e6, "uA")
-    except (SimulationError, trim.TrimError) as error:
+    except (SimulationError, trim.TrimError, devices.DeviceError) as error:
         fail(str(error))
 
 
