@@ -24,6 +24,16 @@ def report(samples):
     for label in labels:
         mean, sigma, _ = statistics(samples[number][label] for number in samples)
         lines.append(f"| {label} | {mean:+.2f} | {sigma:.2f} | {abs(mean) + 3 * sigma:.2f} |")
+
+    # output pairs split into the common part and half the difference
+    pairs = [label[:-2] for label in labels if label.endswith(" p") and label[:-2] + " n" in labels]
+    if pairs:
+        lines += ["", "| Pair | Common mean (%) | Common sigma (%) | Half difference sigma (%) |", "|---|---|---|---|"]
+    for pair in pairs:
+        common = [(samples[n][pair + " p"] + samples[n][pair + " n"]) / 2 for n in samples]
+        half = [(samples[n][pair + " p"] - samples[n][pair + " n"]) / 2 for n in samples]
+        mean, sigma, _ = statistics(common)
+        lines.append(f"| {pair} | {mean:+.2f} | {sigma:.2f} | {statistics(half)[1]:.2f} |")
     return "\n".join(lines)
 
 

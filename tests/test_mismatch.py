@@ -64,3 +64,13 @@ def test_garbled_log_fails(tmp_path, change, message):
     log.write_text(change(log.read_text()))
     with pytest.raises(MismatchError, match=message):
         mismatch.read_run(tmp_path / "run")
+
+
+def test_output_pair_split():
+    samples = {1: {"x output p": 1.0, "x output n": 3.0}, 2: {"x output p": 2.0, "x output n": 2.0},
+               3: {"x output p": 4.0, "x output n": 2.0}}
+    assert "| x output | +2.33 | 0.58 | 1.00 |" in bias_mismatch.report(samples)
+
+
+def test_no_pair_no_pair_table():
+    assert "Pair" not in bias_mismatch.report(mismatch.read_run(RUN))
