@@ -19,26 +19,26 @@ xmoffgn  gate_n     pd      vssa  vssa  sky130_fd_pr__nfet_01v8  w=1    l=0.15  
 * ------------------------------------------------------------------------------
 * Reference and replica
 * ------------------------------------------------------------------------------
-xmref    reference       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=40    l=2    nf=4  ad=11.6     as=11.6     pd=42.32  ps=42.32  $ one unit, 10 uA; every ib mirror is L = 2 for output resistance and matching
+xmref    reference       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=80    l=4    nf=8   ad=23.2    as=23.2    pd=84.64   ps=84.64   $ one unit, 10 uA; every ib mirror is 4 um long, 320 um2 a unit, for matching
 xmrefc   ib              replica         reference    reference    sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.5  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32  $ in triode, so the reference drain sits just above ib
-xmrsrc   replica_top     ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=160    l=2    nf=16  ad=46.4    as=46.4    pd=169.28  ps=169.28   $ four units feed the 40 uA replica branch
+xmrsrc   replica_top     ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=800   l=4    nf=80  ad=232     as=232     pd=846.4   ps=846.4   $ ten units feed the 100 uA replica branch
 * The replica drain is lifted to the output common mode by xrrls, so that xmrep and
 * xmonp work at the same drain voltage. xmrsad returns the 2 uA that xmrls draws.
-xmrsft   replica_drain   replica         replica_top  replica_top  sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.5  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32   $ cascode of the replica branch
-xmrep    replica_drain   replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=10     l=1    nf=2  ad=2.9    as=2.9    pd=11.16  ps=11.16  $ 1:2.5 copy of the output device at 40 uA
-xmrsad   replica_drain   ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=8     l=2    nf=1  ad=2.32    as=2.32    pd=16.58  ps=16.58  $ returns the shift current
-xmrls    replica         replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=1    nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58   $ 2 uA
+xmrsft   replica_drain   replica         replica_top  replica_top  sky130_fd_pr__pfet_01v8_lvt  w=100   l=0.5  nf=10  ad=29      as=29      pd=105.8   ps=105.8   $ cascode of the replica branch, wide so xmrsrc keeps its headroom at ss_cold
+xmrep    replica_drain   replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=25    l=1.25 nf=5   ad=7.25    as=7.25    pd=27.9    ps=27.9    $ full copy of the output device at 100 uA, since its offset reaches both outputs through gm/Id
+xmrsad   replica_drain   ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=16    l=4    nf=2   ad=4.64    as=4.64    pd=17.16   ps=17.16   $ returns the shift current
+xmrls    replica         replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=1.25 nf=1   ad=0.145   as=0.145   pd=1.58    ps=1.58    $ 2 uA
 xrrls    replica_drain   replica         vssa         sky130_fd_pr__res_high_po  w=0.35  l=131                                                            $ 0.25 V at 2 uA
 xcrls    replica_drain   replica         sky130_fd_pr__cap_mim_m3_1  w=15  l=15   $ bypasses the level-shift resistor at the loop frequencies
-xmcnsrc  cascode_n       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=20    l=2    nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ half a unit, 5 uA for the cascode gate diode
+xmcnsrc  cascode_n       ib              vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=40    l=4    nf=4   ad=11.6    as=11.6    pd=42.32   ps=42.32   $ half a unit, 5 uA for the cascode gate diode
 xmcnd    cascode_n       cascode_n       vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=2.65 nf=1  ad=0.145   as=0.145   pd=1.58   ps=1.58   $ narrow and long, so the gate sits a vdsat over the fold nodes
-xmlrn    load_reference  replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=1.25  l=1    nf=1  ad=0.3625  as=0.3625  pd=3.08   ps=3.08   $ 1:20 of the output device, a reference for the CMFB load gate
+xmlrn    load_reference  replica         vssa         vssa         sky130_fd_pr__nfet_01v8_lvt  w=1.25  l=1.25 nf=1   ad=0.3625  as=0.3625  pd=3.08    ps=3.08    $ 1:20 of the output device, a reference for the CMFB load gate
 xmlrd    load_reference  load_reference  vdda         vdda         sky130_fd_pr__pfet_01v8_lvt  w=3     l=1    nf=1  ad=0.87    as=0.87    pd=6.58   ps=6.58   $ diode copy of the output loads at the same current density
 
 * ------------------------------------------------------------------------------
 * Preamplifier A
 * ------------------------------------------------------------------------------
-xmatail  tail_a   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=160  l=2    nf=16  ad=46.4  as=46.4  pd=169.28  ps=169.28   $ four units, 40 uA; 320 um2 for about 1% sigma against xmref
+xmatail  tail_a   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=320  l=4    nf=32  ad=92.8  as=92.8  pd=338.56  ps=338.56   $ four units, 40 uA
 xradg1   tail_a   source_a1  vssa       sky130_fd_pr__res_high_po  w=2.85                       l=0.5                                                    $ about 0.2 kohm, gm R near 0.05, so the fold noise is not magnified
 xradg2   tail_a   source_a2  vssa       sky130_fd_pr__res_high_po  w=2.85                       l=0.5
 xmain1   fold_a1  vgap       source_a1  tail_a                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64   $ 20 uA each; wide for a high gm/Id, which leaves the tail its headroom at ss_cold
@@ -66,20 +66,20 @@ xmapc1   out_an   replica    load_a1    load_a1                    sky130_fd_pr_
 xmapc2   out_ap   replica    load_a2    load_a2                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
 * The output branch carries less than half the tail, so a full input step cuts the
 * cascode off and the output slews at the load current in that direction.
-xmald1   load_a1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=60  l=2    nf=6  ad=17.4  as=17.4  pd=63.48  ps=63.48   $ one and a half units, 15 uA a side into the output branch
-xmald2   load_a2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=60  l=2    nf=6  ad=17.4  as=17.4  pd=63.48  ps=63.48
+xmald1   load_a1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=120 l=4    nf=12 ad=34.8  as=34.8  pd=126.96  ps=126.96   $ one and a half units, 15 uA a side into the output branch
+xmald2   load_a2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=120 l=4    nf=12 ad=34.8  as=34.8  pd=126.96  ps=126.96
 
 * output common mode against the replica
-xmacs1  common_a1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ 5 uA a side for the common-mode pairs
-xmacs2  common_a2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16
+xmacs1  common_a1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=40    l=4  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32   $ 5 uA a side for the common-mode pairs
+xmacs2  common_a2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=40    l=4  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32
 xmacm1  dump_a     out_ap     common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64   $ 64 um2 a device: pair offset under 1% of the output current
 xmacm2  control_a  replica    common_a1  common_a1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
 xmacm3  dump_a     out_an     common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
 xmacm4  control_a  replica    common_a2  common_a2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
 * The mirror makes control_a a high-impedance node, so the fold-sink, load and tail
 * errors no longer reach the output stage. xracz and xcacz give the loop its zero.
-xmacmx  dump_a     dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.14  l=2.5  nf=1  ad=0.331  as=0.331  pd=2.86  ps=2.86   $ at the current density of a sink unit, so dump and control sit at one voltage
-xmacmd  control_a  dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.14  l=2.5  nf=1  ad=0.331  as=0.331  pd=2.86  ps=2.86
+xmacmx  dump_a     dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=2.28  l=5    nf=1  ad=0.661  as=0.661  pd=5.14  ps=5.14     $ 5 uA at a sink unit's current per square, so dump and control sit near one voltage; 11.4 um2, since its offset reaches the output stage
+xmacmd  control_a  dump_a     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=2.28  l=5    nf=1  ad=0.661  as=0.661  pd=5.14  ps=5.14
 xracz   control_a  zero_a     vssa       sky130_fd_pr__res_high_po  w=0.35  l=6.5                                                         $ 6 kohm sets the crossover
 xcacz   zero_a     vssa         sky130_fd_pr__cap_mim_m3_1  w=54  l=54                                                                       $ 5.8 pF, zero near 4.5 MHz
 
@@ -107,7 +107,7 @@ xcadl  delay_a  vssa    sky130_fd_pr__cap_mim_m3_1  w=8                        l
 * ------------------------------------------------------------------------------
 * Preamplifier B
 * ------------------------------------------------------------------------------
-xmbtail  tail_b   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=160  l=2    nf=16  ad=46.4  as=46.4  pd=169.28  ps=169.28   $ four units, 40 uA; 320 um2 for about 1% sigma against xmref
+xmbtail  tail_b   ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=320  l=4    nf=32  ad=92.8  as=92.8  pd=338.56  ps=338.56   $ four units, 40 uA
 xrbdg1   tail_b   source_b1  vssa       sky130_fd_pr__res_high_po  w=2.85                       l=0.5                                                    $ about 0.2 kohm, gm R near 0.05, so the fold noise is not magnified
 xrbdg2   tail_b   source_b2  vssa       sky130_fd_pr__res_high_po  w=2.85                       l=0.5
 xmbin1   fold_b1  vgbp       source_b1  tail_b                     sky130_fd_pr__pfet_01v8_lvt  w=80  l=0.5  nf=8  ad=23.2  as=23.2  pd=84.64  ps=84.64   $ 20 uA each; wide for a high gm/Id, which leaves the tail its headroom at ss_cold
@@ -135,20 +135,20 @@ xmbpc1   out_bn   replica    load_b1    load_b1                    sky130_fd_pr_
 xmbpc2   out_bp   replica    load_b2    load_b2                    sky130_fd_pr__pfet_01v8_lvt  w=40  l=1    nf=4  ad=11.6  as=11.6  pd=42.32  ps=42.32
 * The output branch carries less than half the tail, so a full input step cuts the
 * cascode off and the output slews at the load current in that direction.
-xmbld1   load_b1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=60  l=2    nf=6  ad=17.4  as=17.4  pd=63.48  ps=63.48   $ one and a half units, 15 uA a side into the output branch
-xmbld2   load_b2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=60  l=2    nf=6  ad=17.4  as=17.4  pd=63.48  ps=63.48
+xmbld1   load_b1  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=120 l=4    nf=12 ad=34.8  as=34.8  pd=126.96  ps=126.96   $ one and a half units, 15 uA a side into the output branch
+xmbld2   load_b2  ib         vdda       vdda                       sky130_fd_pr__pfet_01v8_lvt  w=120 l=4    nf=12 ad=34.8  as=34.8  pd=126.96  ps=126.96
 
 * output common mode against the replica
-xmbcs1  common_b1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16   $ 5 uA a side for the common-mode pairs
-xmbcs2  common_b2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=20    l=2  nf=2  ad=5.8     as=5.8     pd=21.16  ps=21.16
+xmbcs1  common_b1  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=40    l=4  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32   $ 5 uA a side for the common-mode pairs
+xmbcs2  common_b2  ib         vdda       vdda       sky130_fd_pr__pfet_01v8_lvt  w=40    l=4  nf=4  ad=11.6    as=11.6    pd=42.32  ps=42.32
 xmbcm1  dump_b     out_bp     common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64   $ 64 um2 a device: pair offset under 1% of the output current
 xmbcm2  control_b  replica    common_b1  common_b1  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
 xmbcm3  dump_b     out_bn     common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
 xmbcm4  control_b  replica    common_b2  common_b2  sky130_fd_pr__pfet_01v8_lvt  w=64     l=1  nf=8  ad=18.56   as=18.56   pd=68.64   ps=68.64
 * The mirror makes control_b a high-impedance node, so the fold-sink, load and tail
 * errors no longer reach the output stage. xrbcz and xcbcz give the loop its zero.
-xmbcmx  dump_b     dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.14  l=2.5  nf=1  ad=0.331  as=0.331  pd=2.86  ps=2.86   $ at the current density of a sink unit, so dump and control sit at one voltage
-xmbcmd  control_b  dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=1.14  l=2.5  nf=1  ad=0.331  as=0.331  pd=2.86  ps=2.86
+xmbcmx  dump_b     dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=2.28  l=5    nf=1  ad=0.661  as=0.661  pd=5.14  ps=5.14     $ 5 uA at a sink unit's current per square, so dump and control sit near one voltage; 11.4 um2, since its offset reaches the output stage
+xmbcmd  control_b  dump_b     vssa       vssa       sky130_fd_pr__nfet_01v8_lvt  w=2.28  l=5    nf=1  ad=0.661  as=0.661  pd=5.14  ps=5.14
 xrbcz   control_b  zero_b     vssa       sky130_fd_pr__res_high_po  w=0.35  l=6.5                                                         $ 6 kohm sets the crossover
 xcbcz   zero_b     vssa         sky130_fd_pr__cap_mim_m3_1  w=54  l=54                                                                       $ 5.8 pF, zero near 4.5 MHz
 
@@ -188,12 +188,12 @@ xms2pn  gate_n  p1b  out_bn  vdda  sky130_fd_pr__pfet_01v8_lvt  w=6  l=0.35  nf=
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-xmonp  outp    gate_p     vssa                        vssa                       sky130_fd_pr__nfet_01v8_lvt  w=25  l=1  nf=5  ad=7.25   as=7.25   pd=27.9   ps=27.9   $ 100 uA a side at tt, gm for the 25 MHz loop crossover
-xmonn  outn    gate_n     vssa                        vssa                       sky130_fd_pr__nfet_01v8_lvt  w=25  l=1  nf=5  ad=7.25   as=7.25   pd=27.9   ps=27.9
-xmopp  outp    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=144  l=2  nf=16  ad=41.76  as=41.76  pd=153.28  ps=153.28  $ 2 um: output-stage gain at ff and 105 C
-xmopn  outn    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=144  l=2  nf=16  ad=41.76  as=41.76  pd=153.28  ps=153.28
-xrzp   outp    zero_p     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=4   $ about 3.7 kohm, moves the right-half-plane zero past crossover
-xrzn   outn    zero_n     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=4
+xmonp  outp    gate_p     vssa                        vssa                       sky130_fd_pr__nfet_01v8_lvt  w=25   l=1.25  nf=5   ad=7.25   as=7.25   pd=27.9    ps=27.9    $ 100 uA a side at tt, gm for the loop crossover; 1.25 um long, as the replica
+xmonn  outn    gate_n     vssa                        vssa                       sky130_fd_pr__nfet_01v8_lvt  w=25   l=1.25  nf=5   ad=7.25   as=7.25   pd=27.9    ps=27.9
+xmopp  outp    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=144  l=2     nf=16  ad=41.76  as=41.76  pd=153.28  ps=153.28  $ 2 um: output-stage gain at ff and 105 C
+xmopn  outn    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=144  l=2     nf=16  ad=41.76  as=41.76  pd=153.28  ps=153.28
+xrzp   outp    zero_p     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=5.5   $ about 3.7 kohm, moves the right-half-plane zero past crossover
+xrzn   outn    zero_n     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=5.5
 xccp   zero_p  gate_p     sky130_fd_pr__cap_mim_m3_1  w=13.5                       l=13.5   $ 0.37 pF Miller capacitor, sets the margin of both stages
 xccn   zero_n  gate_n     sky130_fd_pr__cap_mim_m3_1  w=13.5                       l=13.5
 
