@@ -192,7 +192,7 @@ xmonp  outp    gate_p     vssa                        vssa                      
 xmonn  outn    gate_n     vssa                        vssa                       sky130_fd_pr__nfet_01v8_lvt  w=25   l=1.25  nf=5   ad=7.25   as=7.25   pd=27.9    ps=27.9
 xmopp  outp    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=144  l=2     nf=16  ad=41.76  as=41.76  pd=153.28  ps=153.28  $ 2 um: output-stage gain at ff and 105 C
 xmopn  outn    load_gate  vdda                        vdda                       sky130_fd_pr__pfet_01v8_lvt  w=144  l=2     nf=16  ad=41.76  as=41.76  pd=153.28  ps=153.28
-xrzp   outp    zero_p     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=5.5   $ about 3.7 kohm, moves the right-half-plane zero past crossover
+xrzp   outp    zero_p     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=5.5   $ 6.4 kohm at tt, moves the right-half-plane zero past crossover
 xrzn   outn    zero_n     vssa                        sky130_fd_pr__res_high_po  w=0.35                       l=5.5
 xccp   zero_p  gate_p     sky130_fd_pr__cap_mim_m3_1  w=13.5                       l=13.5   $ 0.37 pF Miller capacitor, sets the margin of both stages
 xccn   zero_n  gate_n     sky130_fd_pr__cap_mim_m3_1  w=13.5                       l=13.5
