@@ -145,6 +145,37 @@ still open. The bench and corner that showed it are named.
    the 100 Mohm DC helpers while the switched-capacitor CMFB needs several periods to recover.
    The helpers are now conductances that switch off when the transient starts.
 
+2.13 Output-stage current over 48 mismatch samples
+   The bias error after trim passed its 16 samples, but over 48 samples at tt the worst was 7.60%,
+   with a mean near 2.9% and a sigma of 1.41% (trim bench with 48 samples, as reported when the
+   issue was raised). The worst samples had both output devices high together, a common-mode error
+   that the replica, the output devices and the preamplifier's common-mode detector set for both
+   sides. The replica was a 10 um2 copy at 1:2.5 of the output devices, and the ib mirrors were 2
+   um long. The replica is now a full copy of the output device at 100 uA, both are 1.25 um long,
+   the ib mirrors are 4 um long at 320 um2 a unit, and the common-mode mirror is 2.28/5. The same
+   48 samples now give a mean of 1.95%, a sigma of 0.90%, a mean plus three sigma of 4.65% and a
+   worst of 4.59% (trim bench at tt with 48 samples, and its table in "Bias error over 48 mismatch
+   samples at tt"). The output pair's common part still has a sigma of 1.61% against 0.34% for half
+   its difference. The replica branch raises the front amplifier to 487 uA at tt in the settling
+   bench, above the plan's 450 uA, and pm_common_mode reads 53.4 deg at tt and 48.5 deg at ff_cold.
+
+2.14 Fold cascodes short of 50 mV at ss_hot
+   In the settling bench at ss_hot the n fold cascodes kept 35.9 mV of saturation margin while
+   amplifying and 42.7 mV in auto-zero (settling bench of the design before, crossings run at
+   ss_hot). The fold nodes sit at a fixed level below the cascode gate, so the cascodes get only
+   what the preamplifier's output common mode, held at the replica's gate voltage, leaves above
+   them. With the replica and output devices 1.25 um long that voltage is 18 mV higher at ss_hot
+   (0.681 V against 0.663 V in the trim bench's operating point), and the lowest margin over tt,
+   ss_cold, ff_hot and the five crossings is 53.8 mV, on an n cascode at ss_hot (settling bench,
+   saturation_margin row).
+
+2.15 Noise operating point lost at ss and 105 C
+   After the resize the noise bench gave no figure at ss_cold, which it runs at 105 C and 1.71 V.
+   The first Newton run, gmin stepping and source stepping all failed, and the fallback transient
+   operating point overflowed. The held-level check then could not be read, so it no longer stopped
+   the run. The deck now sets noopiter and 1000 iterations, which go straight to gmin stepping and
+   find both phases' operating points, and an unreadable check counts as a failed one.
+
 3 Bias and trim
 ---------------
 

@@ -229,13 +229,19 @@ iprobe7  0  out56p  dc 0  ac 1
 * ------------------------------------------------------------------------------
 * the output-stage zero resistor of front_amp, and a stage-1 vcm switch at 0.9 V
 ipoly     0  poly    dc 0  ac 1
-xrpoly    poly  0  0  sky130_fd_pr__res_high_po  w=0.35  l=4
+xrpoly    poly  0  0  sky130_fd_pr__res_high_po  w=0.35  l=5.5
 iswitch   0  switch  dc 0  ac 1
 xmswitch  switch  vdda  vcm_s  0  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 .control
 set num_threads=1
 set sqrnoise
+
+* The front amplifier at ss, 1.71 V and 105 C loses both operating points with the default
+* settings, as gmin and source stepping fail. Going straight to gmin stepping with up to 1000
+* iterations finds both.
+option itl1=1000
+option noopiter
 
 * ------------------------------------------------------------------------------
 * Switch lists for the noise check
@@ -302,7 +308,9 @@ foreach phase 2 1
   end
 
   * A failed operating point falls back to a transient one, which the helpers break,
-  * so the held levels are checked before any noise is read.
+  * so the held levels are checked before any noise is read. An unreadable level leaves
+  * healthy at 0.
+  let healthy = 0
   op
   let offset = abs(v(outp) - v(outn)) + abs(v(out34p) - v(out34n)) + abs(v(out56p) - v(out56n))
   let common = abs(v(outp) + v(outn) - 2 * v(vcm)) + abs(v(out34p) + v(out34n) - 2 * v(vcm))
