@@ -12,7 +12,7 @@ TRIMS = ["vtrim3", "vtrim2", "vtrim1", "vtrim0"]
 NOMINAL_CODE = 8
 BUDGET_UA = 80
 TEMPERATURES = (("cold", -40.0), ("room", 27.0), ("hot", 105.0))
-UNIT_DEVICE = "xbias.xmoc2"          # output cascode of the ibfa unit
+UNIT_DEVICE = ("sky130_fd_pr__nfet_01v8", "ibfa", "vbno", "osrc2", "vssa")   # output cascode of the ibfa unit
 VCM = 0.9
 LOOP_R = "1meg"                      # input and feedback resistors of an amplifying half
 RAIL_MARGIN = 0.3                    # V, an output common mode this far from vcm is no operating point
@@ -147,11 +147,6 @@ def cmfb_helper(name, gate, reference):
 # ------------------------------------------------------------------------------
 # Operating point
 # ------------------------------------------------------------------------------
-def drain_current(session, path, model):
-    session.command(f"let trim_reading = abs(@m.{path}.m{model}[id])")
-    return session.value("trim_reading")
-
-
 def settle_operating_point(session):
     """Operating point with each amplifying half's inputs at its own sampled common mode."""
     for _ in range(2):
@@ -198,6 +193,7 @@ def main():
         netlist = devices.Netlist.from_file(corner.netlist)
         wanted = targets(netlist)
         measured = measured_devices(netlist)
+        unit = netlist.find("bias", *UNIT_DEVICE)
         session.load(deck)
 
         code, readings = trim_part(session, SUPPLIES, TRIMS, "vmon")
@@ -208,7 +204,7 @@ def main():
         run_corner(session, corner, SUPPLIES, TRIMS, code)
         settle_operating_point(session)
         currents = delivered(session, measured)
-        # One line a source, so that a mismatch run can be gathered source by source (tb/bias_mismatch.py).
+        # one line a source, which the mismatch table reads
         for (label, _, _, _), value, target in zip(SOURCES, currents, wanted):
             print(f"source {label:<24} {value * 1e6:9.4f} uA against {target * 1e6:7.4g} uA, "
                   f"error {100 * (value / target - 1):+.3f} %", flush=True)
@@ -218,7 +214,7 @@ def main():
         for label, celsius in TEMPERATURES:
             session.set_temperature(celsius)
             patient_operating_point(session)
-            figure(f"unit_{label}_ua", drain_current(session, UNIT_DEVICE, "sky130_fd_pr__nfet_01v8") * 1e6, "uA")
+            figure(f"unit_{label}_ua", abs(devices.current(session, "xbias", unit)) * 1e6, "uA")
     except (SimulationError, trim.TrimError, devices.DeviceError) as error:
         fail(str(error))
 

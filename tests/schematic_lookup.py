@@ -66,8 +66,11 @@ def main():
     for (label, instance, _, _), device, names in zip(bench.SOURCES, bench.measured_devices(netlist), SOURCE_NAMES):
         worst = max(worst, compare(session, instance, label, device, names))
         checked += 1
+    unit = netlist.find("bias", *bench.UNIT_DEVICE)
+    worst = max(worst, compare(session, "xbias", "unit", unit, ["xmoc2"]))
+    checked += 1
     print(f"devices {checked}, largest relative difference {worst:.3g}")
-    if checked != 40 or worst > TOLERANCE:
+    if checked != 41 or worst > TOLERANCE:
         sys.exit(1)
 
 

@@ -26,4 +26,4 @@ def test_lookup_by_nets_reads_as_by_name(tmp_path):
                             capture_output=True, text=True)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    assert "devices 40, largest relative difference" in result.stdout
+    assert "devices 41, largest relative difference" in result.stdout

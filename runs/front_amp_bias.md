@@ -99,3 +99,7 @@ before the resize.
 
 `make test-schematic` (one trim run at tt and 1.8 V, then both lookups on its operating point)
 passed in 33 s.
+
+After the bias unit's cascode was also found by nets, `make test-schematic` passed again (41
+devices), and `signoff sim signoff/drumlin.toml trim --corner tt --samples 0 --at vdd=1.8 -j 1 --out /tmp/frontamp/trim_unit`
+gave unit_cold_ua 8.153, unit_room_ua 9.9408 and unit_hot_ua 11.878, as the run by name.
