@@ -43,8 +43,8 @@ SATURATION_MARGIN = 0.05   # V, least vds - vdsat of a device that carries the s
 # ------------------------------------------------------------------------------
 # Devices that must stay saturated
 # ------------------------------------------------------------------------------
-# Found by type and nets (drain, gate, source, body), since an extracted netlist renumbers
-# instances. The selection and auto-zero switches are left out: they carry no DC current.
+# Devices are found by type and nets (drain, gate, source, body), since an extracted netlist
+# renumbers its instances. The selection and auto-zero switches carry no DC current and are left out.
 PMOS = "sky130_fd_pr__pfet_01v8_lvt"
 NMOS = "sky130_fd_pr__nfet_01v8_lvt"
 INPUTS = {"a": ("vgap", "vgan"), "b": ("vgbp", "vgbn")}
@@ -216,7 +216,7 @@ bh2n  vg2n  0  i = (v(vg2n) - v(xamp.out_bp)) * (time > 0 ? {HOLD_TRAN:g} : {HOL
 # Measures
 # ------------------------------------------------------------------------------
 def margin_devices(netlist):
-    """{owner: [(label, Device)]}: each preamplifier's devices under a and b, the output stage under out."""
+    """Each preamplifier's devices under a and b and the output stage's under out, as (label, Device) lists."""
     found = {}
     for owner, table in (("a", preamp_devices("a")), ("b", preamp_devices("b")), ("out", OUTPUT_DEVICES)):
         found[owner] = [(label, netlist.find("front_amp", kind, drain, gate, source, body))
