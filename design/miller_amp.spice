@@ -78,6 +78,13 @@ xrzn      xn      zn      vssa    sky130_fd_pr__res_high_po  w=1.41  l=18.5
 xccp      zp      outp    sky130_fd_pr__cap_mim_m3_1  w=11.5  l=11.5   $ 0.27 pF: 15 MHz of loop crossover at a feedback factor near 0.4
 xccn      zn      outn    sky130_fd_pr__cap_mim_m3_1  w=11.5  l=11.5
 
+* output swing clamps
+* Each clamp conducts once the outputs part by about one pfet_01v8 threshold, and feeds the
+* first-stage node of the high side, so that output device stays on. A saturated residue then
+* stops near 1.1 to 1.3 V instead of the rail, and the next phase can slew back within its time.
+xmlimp    xp      outn    outp    vdda    sky130_fd_pr__pfet_01v8      w=64   l=0.5  ad=18.56  as=18.56  pd=129.16  ps=129.16   $ high threshold keeps it off at the 0.8 V full scale; 64 um holds the bound under 1.25 V at ss_cold
+xmlimn    xn      outp    outn    vdda    sky130_fd_pr__pfet_01v8      w=64   l=0.5  ad=18.56  as=18.56  pd=129.16  ps=129.16
+
 * Stage 6 drives only the flash comparators, so its loop keeps about 9 degrees more
 * margin than stages 3 to 5 (70 to 79). It needs far less accuracy than they do.
 

@@ -1,0 +1,72 @@
+# Over-range recovery runs
+
+Each run is named by its command, on this machine with one ngspice thread a run. CPU is the bench's
+own cpu_s figure or `/usr/bin/time` around a run by hand. Runs by hand take the header and netlist
+of a `signoff sim` folder of the same corner.
+
+## 1 Over-range bench, first runs at tt
+
+The bench as first written trimmed on the whole deck. Its sixteen operating points had not ended
+after 11 CPU-minutes at tt (no trim readings printed), on both designs below, and the runs were
+stopped. The trim now reads the bias block alone.
+
+| Design | Command | Corner | Stage 3 after +0.9 V, sample -0.9 V | Stage 3 after -0.9 V, sample +0.9 V | CPU s |
+|---|---|---|---|---|---|
+| landed, no clamp | `python3 -m tb.overrange --keep` by hand | tt | -0.447 V against -1.599 V ideal | +0.447 V against +1.599 V | 89.9 |
+| pfet clamps xmlimp, xmlimn | `python3 -m tb.overrange --keep` by hand | tt | -1.258 V | +1.256 V | 71.2 |
+
+The trim code was 7 in both (trim readings 8.283 to 11.831 uA).
+
+The landed design's waveforms at tt match the converter record (-0.42 V there). During the +0.9 V
+sample stage 4 drives the shared output to +1.70 V differential, and the first-stage node xp sits at
+0.00 V, so the output device xmoutp is fully off. At the start of the next p2 the stage-3 top
+plates are kicked to +0.94 V and -0.35 V. For the first 30 ns xp climbs from 0 to 0.57 V and the
+output does not move. The output then slews at about 34 V/us differential, since the cross-coupled
+load of the first stage takes part of the 10 uA tail, and the 3.3 V step is not done when p2 ends.
+
+## 2 Clamps at the outer corners
+
+The clamps as first drawn (pfet_01v8, 8 um by 1 um, xmlimp and xmlimn) and two wider versions,
+with `signoff sim signoff/drumlin.toml overrange --corner C --samples 0 -j N --out DIR` (runs of
+the wider versions from copies of the work tree). The figure is the stage-3 residue at the end of
+the phase after a saturated stage 4, and recovery_reach is how far it lies beyond the 0.8 V end of
+full scale (the smaller of the two directions).
+
+| Clamp | Corner | Stage 3, falling | Stage 3, rising | recovery_reach mV | CPU s |
+|---|---|---|---|---|---|
+| 8 um by 1 um | ss_cold | -0.741 V | +0.743 V | -58.9 | 99.5 |
+| 8 um by 1 um | ff_hot | -1.172 V | +1.171 V | 371.2 | 99.8 |
+| 32 um by 0.5 um | ss_cold | -0.863 V | +0.864 V | 62.7 | 81.1 |
+| 64 um by 0.5 um | ss_cold | -0.890 V | +0.892 V | 89.7 | 90.1 |
+
+Runs by hand (`python3 -m tb.overrange --keep`) of the first clamps gave the same stage-3 figures
+at ss_cold and ff_hot, 107.0 and 108.8 CPU-s. At ss_cold the clamp held the saturated output at
++1.34 V (outp 1.39 V, outn 0.05 V), and in the next p2 the output slewed at about 24 V/us
+differential, from +1.17 V 10 ns into the phase to -0.74 V at its end. The bound therefore has to
+be lower at ss_cold, where the threshold of the pfet_01v8 is highest and the slew slowest. The
+wider and shorter clamp needs less gate voltage for the few microamperes that hold xp, which
+lowers the bound. The 64 um clamp was kept.
+
+## 3 Design with the 64 um clamps at every corner
+
+`signoff sim signoff/drumlin.toml overrange stability noise settling --corner tt,ff_hot --samples 0 -j 1`
+and `signoff sim signoff/drumlin.toml overrange noise settling --corner ss_cold --samples 0 -j 1`;
+stability at ss_cold is the run of section 2's design with `signoff sim signoff/drumlin.toml
+stability --corner ss_cold --samples 0 -j 1`. The landed figures are those of the README's table.
+
+| Figure | tt | ss_cold | ff_hot | Landed (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|
+| recovery_reach_mv, falling / rising | 278.7 / 278.2 | 89.7 / 91.5 | 169.5 / 168.7 | -353 / -353 at tt by hand |
+| stage-3 residue at the end of the phase, falling | -1.079 V | -0.890 V | -0.969 V | -0.447 V at tt |
+| pm_stage3 to pm_stage6 deg | 61.5 to 70.3 | 66.4 to 75.5 | 57.2 to 65.6 | 64.9 to 74.2 / 69.5 to 78.9 / 60.9 to 69.9 |
+| pm_autozero deg | 83.4 | 83.4 | 83.0 | |
+| pm_common_mode deg | 59.3 | 68.3 | 61.5 | 59.3 / 68.3 / 61.5 |
+| settle_ns | 52.8 | 66.4 | 38.4 | |
+| noise_uv at 105 C | 303.6 | 282.7 | 326.1 | 304 / 283 / 326 |
+| miller_ua (stability bench) | 109.4 | 89.7 | 133.8 | |
+| CPU s: overrange, stability | 121.3, 155.7 | 88.7, 161.7 | 121.1, 142.9 | |
+
+The rows pm_stage3 to pm_stage6, pm_autozero, pm_common_mode, settling, noise and
+overrange_recovery (at least 50 mV) are met at the three corners. noise_stretch (at most 250 uV)
+is missed as before, with the same figures. The clamps' gates add load on the outputs and take 3
+to 4 degrees from stages 3 to 6.
