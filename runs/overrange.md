@@ -70,3 +70,19 @@ The rows pm_stage3 to pm_stage6, pm_autozero, pm_common_mode, settling, noise an
 overrange_recovery (at least 50 mV) are met at the three corners. noise_stretch (at most 250 uV)
 is missed as before, with the same figures. The clamps' gates add load on the outputs and take 3
 to 4 degrees from stages 3 to 6.
+
+## 4 In-range residue near full scale at ff_hot
+
+At ff_hot the clamps' threshold is lowest. A copy of the bench with the samples +0.795 V and
+-0.795 V in place of +0.9 V and -0.9 V (stage-3 input 0.780 V, ideal residue 0.759 V, a step of
+1.52 V from the sample before) was run by hand (`python3 -m tb.overrange --keep`) at ff_hot on
+the landed netlist and on the clamped one.
+
+| Netlist | Stage-3 residue at the end of the phase, falling / rising | CPU s |
+|---|---|---|
+| landed | -0.7590 V / +0.7590 V | 91.0 |
+| 64 um clamps | -0.7456 V / +0.7455 V | 116.3 |
+
+The clamps take 13.4 mV from a 0.759 V residue at ff_hot, 0.27 LSB at that node (50 mV). With
+exact thresholds a stage-3 residue beyond 0.6 V comes only from inputs within 25 mV of either end
+of full scale, so only the outer four codes at each end can see this error.
