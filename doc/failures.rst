@@ -241,6 +241,27 @@ still open. The bench and corner that showed it are named.
    saw a fall, and the measure failed. The fine ramp now holds three widths outside the bracket for one
    period first. The trip error there is 8.2 mV, and tt is unchanged at 0.56 mV.
 
+4.8 Over-range residue not recovered in one phase
+   The design review (R21) found code 6 instead of 0 for the converter record's sample at -0.9 V,
+   which follows one at +0.9 V, at tt, and 21 at ss_cold. The over-range bench, which feeds
+   stages 3 to 6 the stage-2 residues of that sequence, shows the cause at tt. During the +0.9 V
+   sample stage 4 drives the shared amplifier of pair 3-4 to +1.70 V differential, and the
+   first-stage node xp falls to 0 V, so the output device is fully off. In the next p2 that node
+   needs 30 ns to reach the level where the output device conducts again, and the output then
+   slews at about 34 V/us differential, because the cross-coupled load takes part of the 10 uA
+   tail. The 3.3 V step to the ideal -1.6 V is not done when the phase ends, and the residue stops
+   at -0.45 V, so the later stages resolve a value near zero.
+
+   A pair of pfet_01v8 clamps now joins each output to the first-stage node of its own side,
+   gated by the other output. A clamp conducts once the outputs part by about one threshold, so
+   the output device stays on and a saturated residue stops near 1 to 1.3 V. A clamp of 8 um by
+   1 um held the bound at 1.34 V at ss_cold, where the slew is slowest, and the residue reached
+   only -0.74 V. With clamps of 64 um by 0.5 um the over-range bench gives stage-3 residues of
+   -1.08, -0.89 and -0.97 V at tt, ss_cold and ff_hot, where code 0 needs -0.75 V. The clamps'
+   gates load the outputs and take 3 to 4 degrees of loop margin from stages 3 to 6 (57.2
+   degrees for stage 3 at ff_hot). At ff_hot a residue of 0.759 V comes out 13 mV short, which
+   only inputs within 25 mV of either end of full scale reach.
+
 5 Noise bench
 -------------
 
