@@ -86,3 +86,24 @@ the landed netlist and on the clamped one.
 The clamps take 13.4 mV from a 0.759 V residue at ff_hot, 0.27 LSB at that node (50 mV). With
 exact thresholds a stage-3 residue beyond 0.6 V comes only from inputs within 25 mV of either end
 of full scale, so only the outer four codes at each end can see this error.
+
+## 5 Converter record at tt
+
+`signoff sim signoff/drumlin.toml converter --corner tt --samples 0 -j 1 --out /tmp/overrange/conv_tt`
+with the 64 um clamps, one core, another run beside it.
+
+| Figure | Value |
+|---|---|
+| overrange_high_code (sample at +0.9 V) | 255 |
+| overrange_low_code (sample at -0.9 V, after the one at +0.9 V) | 0 |
+| flash_min, flash_max | 0, 3 |
+| flash_moves | 0 |
+| code_error_lsb | 0 |
+| power_mw | 2.165 |
+| aperture_ns, aperture_spread_ns | 4.428, 0.0089 |
+| trim_code | 7 |
+| trim_cpu_s, record_cpu_s, cpu_s | 145.0, 3513.7, 3658.7 |
+
+The rows flash_low, flash_high, flash_hold, overrange_low, overrange_high, code_error_tt,
+code_error, power and aperture_spread are met. model_agreement gave no value, since the bench
+prints no model_rms_lsb line.
