@@ -73,7 +73,7 @@ xmoutp    outp    xp      vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=17   l=
 xmoutn    outn    xn      vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=17   l=2  ad=4.93  as=4.93  pd=34.58  ps=34.58
 xmcmp     outp    cmfb    vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=8    l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ CMFB device, the last 10 uA of the 40 uA output current
 xmcmn     outn    cmfb    vssa    vssa    sky130_fd_pr__nfet_01v8_lvt  w=8    l=2  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xrzp      xp      zp      vssa    sky130_fd_pr__res_high_po  w=1.41  l=18.5   $ about 4.3 kohm: zero in the left half plane, 61 to 70 degrees over the corners
+xrzp      xp      zp      vssa    sky130_fd_pr__res_high_po  w=1.41  l=18.5   $ about 4.3 kohm: zero in the left half plane, 57 to 67 degrees over the corners
 xrzn      xn      zn      vssa    sky130_fd_pr__res_high_po  w=1.41  l=18.5
 xccp      zp      outp    sky130_fd_pr__cap_mim_m3_1  w=11.5  l=11.5   $ 0.27 pF: 15 MHz of loop crossover at a feedback factor near 0.4
 xccn      zn      outn    sky130_fd_pr__cap_mim_m3_1  w=11.5  l=11.5
@@ -81,12 +81,13 @@ xccn      zn      outn    sky130_fd_pr__cap_mim_m3_1  w=11.5  l=11.5
 * output swing clamps
 * Each clamp conducts once the outputs part by about one pfet_01v8 threshold, and feeds the
 * first-stage node of the high side, so that output device stays on. A saturated residue then
-* stops near 1.1 to 1.3 V instead of the rail, and the next phase can slew back within its time.
-xmlimp    xp      outn    outp    vdda    sky130_fd_pr__pfet_01v8      w=64   l=0.5  ad=18.56  as=18.56  pd=129.16  ps=129.16   $ high threshold keeps it off at the 0.8 V full scale; 64 um holds the bound under 1.25 V at ss_cold
+* stops about one threshold apart instead of at the rails, and the next phase slews back in time.
+* The bodies stay at vdda, since a well on a low output would forward-bias to the drain.
+xmlimp    xp      outn    outp    vdda    sky130_fd_pr__pfet_01v8      w=64   l=0.5  ad=18.56  as=18.56  pd=129.16  ps=129.16   $ high threshold: nearly off at the 0.8 V full scale; 64 by 0.5 um lowers the bound enough for ss_cold
 xmlimn    xn      outp    outn    vdda    sky130_fd_pr__pfet_01v8      w=64   l=0.5  ad=18.56  as=18.56  pd=129.16  ps=129.16
 
 * Stage 6 drives only the flash comparators, so its loop keeps about 9 degrees more
-* margin than stages 3 to 5 (70 to 79). It needs far less accuracy than they do.
+* margin than stages 3 to 5 (66 to 76). It needs far less accuracy than they do.
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
