@@ -107,3 +107,21 @@ with the 64 um clamps, one core, another run beside it.
 The rows flash_low, flash_high, flash_hold, overrange_low, overrange_high, code_error_tt,
 code_error, power and aperture_spread are met. model_agreement gave no value, since the bench
 prints no model_rms_lsb line.
+
+## 6 Mismatch samples at ss_cold
+
+`signoff sim signoff/drumlin.toml overrange --corner ss_cold --samples 2 -j 1 --out /tmp/overrange/mm_ss`
+with the 64 um clamps.
+
+| Run | trim_code | Stage 3, falling | Stage 3, rising | recovery_reach_mv | CPU s |
+|---|---|---|---|---|---|
+| nominal | 13 | -0.890 V | +0.892 V | 89.7 | 95.9 |
+| sample 1 | 13 | -0.956 V | +0.741 V | -58.5 | 107.5 to 138.7 |
+| sample 2 | 14 | -1.018 V | +0.843 V | 43.4 | 107.5 to 138.7 |
+
+Both samples move the two directions apart by 175 to 215 mV, the same way round. The row
+overrange_recovery (at least 50 mV) is missed in both, and the rising residue of sample 1 lies
+below the 0.75 V that code 255 needs. The fix is not yet enough at ss_cold in mismatch.
+
+A run of the bench with --chain (pair 5-6 and the flash, to read the codes) at ss_cold was stopped
+after 37.7 CPU-minutes without a result.
