@@ -262,6 +262,10 @@ still open. The bench and corner that showed it are named.
    degrees for stage 3 at ff_hot). At ff_hot a residue of 0.759 V comes out 13 mV short, which
    only inputs within 25 mV of either end of full scale reach.
 
+   The fix is not enough in mismatch at ss_cold. In the bench's two mismatch samples there the
+   two directions move 175 to 215 mV apart, and the rising residue reaches only +0.74 and
+   +0.84 V, so the recovery row and, in sample 1, code 255 are missed. This part is still open.
+
 5 Noise bench
 -------------
 
