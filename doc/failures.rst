@@ -264,7 +264,8 @@ still open. The bench and corner that showed it are named.
 
    The fix is not enough in mismatch at ss_cold. In the bench's two mismatch samples there the
    two directions move 175 to 215 mV apart, and the rising residue reaches only +0.74 and
-   +0.84 V, so the recovery row and, in sample 1, code 255 are missed. This part is still open.
+   +0.84 V. The recovery row is missed, and in sample 1 the residue lies below the 0.75 V that
+   code 255 needs. This part is still open.
 
 5 Noise bench
 -------------
