@@ -125,3 +125,22 @@ below the 0.75 V that code 255 needs. The fix is not yet enough at ss_cold in mi
 
 A run of the bench with --chain (pair 5-6 and the flash, to read the codes) at ss_cold was stopped
 after 37.7 CPU-minutes without a result.
+
+## 7 Mismatch samples at tt and ff_hot
+
+`signoff sim signoff/drumlin.toml overrange --corner tt,ff_hot --samples 2 -j 2 --out /tmp/overrange/mm_tf`
+with the 64 um clamps.
+
+| Run | trim_code | Stage 3, falling | Stage 3, rising | recovery_reach_mv |
+|---|---|---|---|---|
+| tt nominal | 7 | -1.079 V | +1.078 V | 278.2 |
+| tt sample 1 | 7 or 8 | -1.084 V | +1.067 V | 266.7 |
+| tt sample 2 | 7 or 8 | -1.083 V | +1.077 V | 276.7 |
+| ff_hot nominal | 1 | -0.969 V | +0.969 V | 168.7 |
+| ff_hot sample 1 | 1 | -0.974 V | +0.964 V | 164.0 |
+| ff_hot sample 2 | 1 | -0.971 V | +0.967 V | 166.6 |
+
+CPU was 85.3 and 84.3 s for the nominal runs, 56.5 to 83.2 s a sample at ff_hot, and 788.6 to
+894.1 s a sample at tt, where the transient took far more steps. At tt and ff_hot the two
+directions stay within 17 mV of each other, against 175 to 215 mV at ss_cold, where the recovery
+only just fits the phase.
