@@ -4,7 +4,7 @@
 CORNER ?= tt
 CONFIG := signoff/drumlin.toml
 SIM    := signoff sim $(CONFIG)
-BENCHES := settling stability noise startup trim comparator clockgen switches
+BENCHES := settling stability noise startup trim comparator clockgen switches overrange
 
 .PHONY: all test test-schematic signoff pending crossings logic converter $(BENCHES)
 
