@@ -47,7 +47,8 @@ FLASH_AFTER_CAPTURE = 3e-9
 
 # KLU and ngspice's default reltol cut the record's CPU time by about five against the project's
 # reltol of 1e-4 (runs/converter_cpu.md, with the comparison at half the step).
-RELTOL = 1e-3
+RELTOL  = 1e-3
+OPTIONS = "klu"
 
 # Trim: the tester powers the part up with pd high, releases pd with the clock stopped, and
 # writes each code in turn, reading mon once it has settled. Starting from pd high gives every
@@ -125,7 +126,7 @@ def trim_words(vdd):
     return "\n".join(lines)
 
 
-def deck_text(corner, vvp=None, code=None, reltol=RELTOL):
+def deck_text(corner, vvp=None, code=None, reltol=RELTOL, options=OPTIONS):
     """The trim deck (code None: every code in turn, clock stopped, 1.8 V) or with vvp the record
     deck: trimmed, pd pulse, ramps, sine and the logic at the corner's supply."""
     vdd = TRIM_SUPPLY if code is None else corner.vdd
@@ -143,7 +144,7 @@ def deck_text(corner, vvp=None, code=None, reltol=RELTOL):
                           for bit, level in zip((3, 2, 1, 0), trim.bits(code)))
     return f"""* drumlin-pipe converter bench at {corner.name}
 {corner.includes()}.include "{ROOT}/design/adc_core.spice"
-.option klu reltol={reltol:g}
+.option {options} reltol={reltol:g}
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias pins
@@ -213,11 +214,11 @@ def compile_logic(folder):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def trim_run(corner, reltol):
+def trim_run(corner, reltol, options):
     """The production trim at 27 C and 1.8 V, in this process and without the logic: every code in
     turn with pd low and the clock stopped, mon read at the end of each dwell."""
     deck = corner.folder / "trim.spice"
-    deck.write_text(deck_text(corner, reltol=reltol))
+    deck.write_text(deck_text(corner, reltol=reltol, options=options))
     session = Session()
     try:
         session.load(deck)
@@ -244,9 +245,10 @@ def trim_run(corner, reltol):
         fail(str(error))
 
 
-def trim_child(reltol):
+def trim_child(reltol, options):
     """The trim in a process of its own, so that this one holds no circuit while the record runs."""
-    done = subprocess.run([sys.executable, "-m", "tb.converter", "--trim-only", "--reltol", repr(reltol)],
+    done = subprocess.run([sys.executable, "-m", "tb.converter", "--trim-only", "--reltol", repr(reltol),
+                           "--options", options],
                           cwd=ROOT, capture_output=True, text=True)
     lines = done.stdout.splitlines()
     print("\n".join(line for line in lines if not line.startswith("trim result: ")), flush=True)
@@ -265,10 +267,10 @@ RECORD_NODES = ["time", "v(clk)", "v(pd)", "v(vdda)", "v(vddd)", "v(vrefp)", "v(
                 "vsupa#branch", "vsupd#branch", "vrefps#branch", "vrefns#branch", "vcms#branch", "vmon#branch"]
 
 
-def record_run(corner, vvp, code, stop, step, reltol):
+def record_run(corner, vvp, code, stop, step, reltol, options):
     """The record, in a process of its own: Icarus under d_cosim runs for the first analysis only."""
     deck = corner.folder / "record.spice"
-    deck.write_text(deck_text(corner, vvp, code, reltol))
+    deck.write_text(deck_text(corner, vvp, code, reltol, options))
     out = corner.folder / "record.npz"
     done = subprocess.run([sys.executable, "-m", "model.spice", str(deck), str(out), f"tran {step:.6g} {stop:.6g}",
                            *RECORD_NODES], cwd=ROOT, capture_output=True, text=True)
@@ -432,27 +434,28 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, help="time a record of this many cycles after pd and stop")
     parser.add_argument("--step", type=float, default=STEP, help="tran TSTEP in seconds")
     parser.add_argument("--reltol", type=float, default=RELTOL, help="ngspice reltol")
+    parser.add_argument("--options", default=OPTIONS, help="ngspice options other than reltol")
     parser.add_argument("--trim-only", action="store_true", help="trim, print the code and readings, and stop")
     args = parser.parse_args(argv)
 
     corner = Corner.from_environment()
     if args.trim_only:
-        code, readings = trim_run(corner, args.reltol)
+        code, readings = trim_run(corner, args.reltol, args.options)
         print("trim result: " + " ".join(repr(value) for value in [code, *readings]), flush=True)
         return
 
     vvp = compile_logic(corner.folder)
-    code, readings = trim_child(args.reltol)
+    code, readings = trim_child(args.reltol, args.options)
     figure("trim_code", code)
     trim_cpu = cpu_seconds()
     figure("trim_cpu_s", trim_cpu, "s")
 
     if args.cycles:
-        record_run(corner, vvp, code, PD_HIGH + args.cycles * PERIOD, args.step, args.reltol)
+        record_run(corner, vvp, code, PD_HIGH + args.cycles * PERIOD, args.step, args.reltol, args.options)
         figure("record_cpu_s", cpu_seconds() - trim_cpu, f"s for {args.cycles} cycles")
         return
 
-    data = record_run(corner, vvp, code, STOP, args.step, args.reltol)
+    data = record_run(corner, vvp, code, STOP, args.step, args.reltol, args.options)
     figure("record_cpu_s", cpu_seconds() - trim_cpu, "s")
     # At the trim's own supply and temperature the record must read mon as the trim did: both
     # processes hold the same part, mismatch draws included.
