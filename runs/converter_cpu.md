@@ -6,8 +6,9 @@ at once. Sections 1 to 3 give runs made outside CI on 2026-12-22 with the bench 
 (aperture ramps ahead of the sine, before the two samples beyond full scale), the front
 amplifier before its noise change (9b08f9d) and the comparator before its select gating
 (ce226ab). Section 4 gives the runs of the design as of ce226ab with the bench that CI runs,
-the trim then still in the bench's own process. CI times its own runs again, and its command
-logs hold their trim_cpu_s and record_cpu_s.
+the trim then still in the bench's own process. Sections 5 to 7 give runs of 2026-12-23 on the
+design as of commit 3f97e6d, at most two of them at once beside other runs on the machine. CI
+times its own runs again, and its command logs hold their trim_cpu_s and record_cpu_s.
 
 ## 1 Ten cycles at ss_cold
 
@@ -75,3 +76,51 @@ Mismatch sample 1 stopped in the operating point of its trim (doc/failures.rst, 
 and a second step-halving run at tt with the gated selects were killed by the kernel for memory
 when eleven runs held about 3.4 GB each (doc/failures.rst, 1.7), so the step halving is not yet
 shown on the current design.
+
+## 5 Device bypass and trtol on the whole record
+
+The table below compares the whole run at tt with the bench's options before this change and with
+device bypass and a trtol of 14 added. Both runs read the same netlists, those that
+`signoff sim signoff/drumlin.toml converter --corner tt --samples 0 -j 1 --out /tmp/cpu/lever1`
+wrote. That command made the second run. The first was `python3 -m tb.converter --options klu`,
+started by hand in the environment of the same run folder.
+
+| Options | Trim CPU s | Record CPU s | Whole run CPU s | Code error | Power | Trim hold | Aperture spread |
+|---|---|---|---|---|---|---|---|
+| klu | 167.3 | 3219.9 | 3387.3 | 0 LSB | 2.165 mW | 0.24 % | 0.009 ns |
+| klu bypass=1 trtol=14 | 150.3 | 2485.4 | 2635.8 | 1 LSB | 2.154 mW | 0.44 % | 0.054 ns |
+
+The record's CPU time fell by 23% and the trim's by 10%. Both runs chose trim code 7, and their
+sixteen trim readings agree within 0.008 uA. Two of the 64 codes moved, each by 1 LSB, and both
+sit next to a decision threshold. Sample 5 at -325.1 mV went from 75 to 76 and sample 37 at
++325.1 mV from 180 to 179, against ideal codes of 75 and 180. That raised the code error from 0 to
+1 LSB. The aperture delay (4.43 and 4.46 ns), the rise of valid (35.26 cycles), the flash
+figures and the codes of the samples beyond full scale were the same in both runs.
+
+Both runs gave the sample at -0.9 V the output code 6 and a lowest flash code of 1, so the rows
+overrange_low and flash_low are missed with and without the new options.
+
+The new options were kept. The base run took 3,220 CPU-s for the record where section 4 gave
+2,768 s for an earlier design, so a whole run of the current design is near 56 CPU-minutes at tt
+before this change and 44 after it, still well above 25.
+
+## 6 Where the remaining time goes
+
+The stretch runs below use `python3 -m tb.record_cpu --code 7 --options "klu bypass=1 trtol=14
+reltol=0.001" --marks 1.4e-6`, in the environment of the tt run folder, with the deck edited as
+the first column says. The stretch is the first 1.4 us, 0.4 us with pd high and five cycles.
+Points and iterations are counts of ngspice itself, so they do not depend on the load of the
+machine as the CPU time does.
+
+| Deck | CPU s | Accepted points | Rejected points | Newton iterations |
+|---|---|---|---|---|
+| Record deck | 158.4 | 4,028 | 1,256 | 21,535 |
+| Output bridges (dac_bridge) removed | 178.0 | 3,988 | 1,236 | 20,962 |
+| Logic and output bridges removed, input bridges kept | 203.2 | 3,988 | 1,236 | 20,962 |
+| Input bridges, logic and output bridges removed | 88.5 | 1,745 | 103 | 9,234 |
+
+The input bridges (adc_bridge) alone more than double the time points and the Newton iterations,
+and they cause nearly all the rejected points. The logic and its output bridges cost next to
+nothing. The same record deck took 125.8 CPU-s, 3,434 points, 1,175 rejections and 19,552
+iterations from 1.4 to 2.4 us (`--marks 1.4e-6 2.4e-6`), so the stretch stands for the cycles
+that follow.
