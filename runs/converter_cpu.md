@@ -124,3 +124,22 @@ and they cause nearly all the rejected points. The logic and its output bridges 
 nothing. The same record deck took 125.8 CPU-s, 3,434 points, 1,175 rejections and 19,552
 iterations from 1.4 to 2.4 us (`--marks 1.4e-6 2.4e-6`), so the stretch stands for the cycles
 that follow.
+
+Bridge delays of 0.1 ns instead of the default 1 ns (`--edit` on the tologic model) left the
+stretch at 4,028 points, 1,283 rejections and 21,283 iterations, so the delay is not the cause.
+
+## 7 Run log of 2026-12-23
+
+Every measurement of sections 5 and 6 is listed below with its command. Runs by hand used the
+environment of a `signoff sim` run folder (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
+SIGNOFF_TEMP, SIGNOFF_CORNER and SPICE_USERINIT_DIR).
+
+| Run | Command | Corner | Figures | CPU s |
+|---|---|---|---|---|
+| lever1 | `signoff sim signoff/drumlin.toml converter --corner tt --samples 0 -j 1 --out /tmp/cpu/lever1` | tt | trim code 7, code error 1 LSB, power 2.154 mW | 2635.8 |
+| base | `python3 -m tb.converter --options klu` | tt | trim code 7, code error 0 LSB, power 2.165 mW | 3387.3 |
+| s1 | `python3 -m tb.record_cpu --code 7 --options "klu bypass=1 trtol=14 reltol=0.001" --marks 1.4e-6 2.4e-6` | tt | see section 6 | 367.5 |
+| s2 | s1 with the input bridges, logic and output bridges removed by `--edit` | tt | first mark only, the second stopped with an error | 88.5 to 1.4 us |
+| v2 | s1 with `--marks 1.4e-6` and the output bridges replaced by 1 kohm loads | tt | see section 6 | 261.5 |
+| v3 | v2 with the logic removed as well | tt | see section 6 | 294.9 |
+| t1 | s1 with `--marks 1.4e-6` and rise_delay=fall_delay=1e-10 on the input bridges | tt | see section 6 | 259.7 |
