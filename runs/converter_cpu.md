@@ -128,9 +128,31 @@ that follow.
 Bridge delays of 0.1 ns instead of the default 1 ns (`--edit` on the tologic model) left the
 stretch at 4,028 points, 1,283 rejections and 21,283 iterations, so the delay is not the cause.
 
-## 7 Run log of 2026-12-23
+## 7 The logic after the record
 
-Every measurement of sections 5 and 6 is listed below with its command. Runs by hand used the
+Because the input bridges cost half the record, the record was also run without bridges, logic
+and output bridges, and rtl/align.sv was then run in Icarus on the digits as the input bridges
+would have passed them (`python3 -m tb.logic_after`). Replayed on the saved waveforms of the two
+runs of section 5 (`python3 -m tb.logic_after --record <record.npz>`), it gave every code and
+every figure of those runs unchanged, so the replay stands for d_cosim. The record without
+bridges used the options of section 5 and the netlists of the tt run folder.
+
+| Record | Time points | Record CPU s | Code error | Codes moved against section 5 | Power | Lowest flash code | Aperture spread |
+|---|---|---|---|---|---|---|---|
+| With bridges, logic in d_cosim | 70,536 | 2485.4 | 1 LSB | none | 2.154 mW | 1 | 0.054 ns |
+| Without bridges, logic replayed | 26,544 | 1205.9 | 0 LSB | 6, each by 1 LSB | 1.924 mW | 0 | 0.047 ns |
+
+The record's CPU time halves, but the power falls by 11% and the lowest flash code changes, so
+this is not taken. The vdda current averaged over the sine is 1,154 uA with the bridges and
+1,028 uA without, while the other supplies agree within 1 uA. Without the bridges ngspice runs
+near the 1 ns step cap, about 1,290 points a microsecond, and the supply current, read at the
+time points and averaged with the trapezoidal rule, misses part of the current pulses of the
+switching edges. The power and the codes next to a threshold therefore depend on how densely
+the record is sampled, which the step-halving run (design review R26) will show as well.
+
+## 8 Run log of 2026-12-23
+
+Every measurement of sections 5 to 7 is listed below with its command. Runs by hand used the
 environment of a `signoff sim` run folder (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
 SIGNOFF_TEMP, SIGNOFF_CORNER and SPICE_USERINIT_DIR).
 
@@ -143,3 +165,5 @@ SIGNOFF_TEMP, SIGNOFF_CORNER and SPICE_USERINIT_DIR).
 | v2 | s1 with `--marks 1.4e-6` and the output bridges replaced by 1 kohm loads | tt | see section 6 | 261.5 |
 | v3 | v2 with the logic removed as well | tt | see section 6 | 294.9 |
 | t1 | s1 with `--marks 1.4e-6` and rise_delay=fall_delay=1e-10 on the input bridges | tt | see section 6 | 259.7 |
+| nobr | `python3 -m tb.logic_after --code 7` (record part run by an equivalent script) | tt | code error 0 LSB, power 1.924 mW, 6 codes moved | 1205.9 record |
+| replays | `python3 -m tb.logic_after --record <record.npz>` on base and lever1 | tt | every figure as in the run itself | under 1 |
