@@ -140,7 +140,7 @@ bridges used the options of section 5 and the netlists of the tt run folder.
 | Record | Time points | Record CPU s | Code error | Codes moved against section 5 | Power | Lowest flash code | Aperture spread |
 |---|---|---|---|---|---|---|---|
 | With bridges, logic in d_cosim | 70,536 | 2485.4 | 1 LSB | none | 2.154 mW | 1 | 0.054 ns |
-| Without bridges, logic replayed | 26,544 | 1205.9 | 0 LSB | 6, each by 1 LSB | 1.924 mW | 0 | 0.047 ns |
+| Without bridges, logic replayed | 26,544 | 1205.9 | 0 LSB | 6, each by 1 LSB, against the run with bridges | 1.924 mW | 0 | 0.047 ns |
 
 The record's CPU time halves, but the power falls by 11% and the lowest flash code changes, so
 this is not taken. The vdda current averaged over the sine is 1,154 uA with the bridges and
@@ -165,5 +165,5 @@ SIGNOFF_TEMP, SIGNOFF_CORNER and SPICE_USERINIT_DIR).
 | v2 | s1 with `--marks 1.4e-6` and the output bridges replaced by 1 kohm loads | tt | see section 6 | 261.5 |
 | v3 | v2 with the logic removed as well | tt | see section 6 | 294.9 |
 | t1 | s1 with `--marks 1.4e-6` and rise_delay=fall_delay=1e-10 on the input bridges | tt | see section 6 | 259.7 |
-| nobr | `python3 -m tb.logic_after --code 7` (record part run by an equivalent script) | tt | code error 0 LSB, power 1.924 mW, 6 codes moved | 1205.9 record |
+| nobr | a script that writes the deck of `tb.logic_after --code 7` and runs it with model.spice, then `python3 -m tb.logic_after --record <record.npz>` | tt | code error 0 LSB, power 1.924 mW, 6 codes moved against lever1 and 8 against base | 1205.9 record |
 | replays | `python3 -m tb.logic_after --record <record.npz>` on base and lever1 | tt | every figure as in the run itself | under 1 |
