@@ -132,7 +132,7 @@ stretch at 4,028 points, 1,283 rejections and 21,283 iterations, so the delay is
 
 Because the input bridges cost half the record, the record was also run without bridges, logic
 and output bridges, and rtl/align.sv was then run in Icarus on the digits as the input bridges
-would have passed them (`python3 -m tb.logic_after`). Replayed on the saved waveforms of the two
+would have passed them (tb/logic_after.py). Replayed on the saved waveforms of the two
 runs of section 5 (`python3 -m tb.logic_after --record <record.npz>`), it gave every code and
 every figure of those runs unchanged, so the replay stands for d_cosim. The record without
 bridges used the options of section 5 and the netlists of the tt run folder.
