@@ -46,9 +46,9 @@ FLASH_AFTER_STROBE = 5e-9
 FLASH_AFTER_CAPTURE = 3e-9
 
 # KLU and ngspice's default reltol cut the record's CPU time by about five against the project's
-# reltol of 1e-4 (runs/converter_cpu.md, with the comparison at half the step). Device bypass and
-# a trtol of 14 cut the record by a further fifth and moved two codes by 1 LSB at tt, both next to
-# a threshold (runs/converter_cpu.md, section 5).
+# reltol of 1e-4 (runs/converter_cpu.md, with the comparison at half the step). Device bypass cut
+# the record by a further fifth and moved two codes next to a threshold by 1 LSB at tt. The trtol
+# of 14 changed nothing while the bridges set the step (runs/converter_cpu.md, sections 5 and 6).
 RELTOL  = 1e-3
 OPTIONS = "klu bypass=1 trtol=14"
 

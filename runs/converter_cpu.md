@@ -125,6 +125,19 @@ nothing. The same record deck took 125.8 CPU-s, 3,434 points, 1,175 rejections a
 iterations from 1.4 to 2.4 us (`--marks 1.4e-6 2.4e-6`), so the stretch stands for the cycles
 that follow.
 
+The two options of section 5 were then taken apart on the same stretch of the record deck.
+
+| Options | CPU s | Accepted points | Rejected points | Newton iterations |
+|---|---|---|---|---|
+| klu reltol=0.001 | 184.6 | 3,929 | 1,217 | 20,686 |
+| klu trtol=14 reltol=0.001 | 190.3 | 3,929 | 1,217 | 20,686 |
+| klu bypass=1 trtol=14 reltol=0.001 | 158.4 | 4,028 | 1,256 | 21,535 |
+
+With the bridges in the deck, trtol=14 leaves every count unchanged, because the bridges' events
+and not the truncation error set the step. The gain of section 5 therefore comes from device
+bypass, which makes each iteration cheaper. The trtol of 14 stays in the bench only because the
+whole runs were made with it.
+
 Bridge delays of 0.1 ns instead of the default 1 ns (`--edit` on the tologic model) left the
 stretch at 4,028 points, 1,283 rejections and 21,283 iterations, so the delay is not the cause.
 
@@ -167,3 +180,5 @@ SIGNOFF_TEMP, SIGNOFF_CORNER and SPICE_USERINIT_DIR).
 | t1 | s1 with `--marks 1.4e-6` and rise_delay=fall_delay=1e-10 on the input bridges | tt | see section 6 | 259.7 |
 | nobr | a script that writes the deck of `tb.logic_after --code 7` and runs it with model.spice, then `python3 -m tb.logic_after --record <record.npz>` | tt | code error 0 LSB, power 1.924 mW, 6 codes moved against lever1 and 8 against base | 1205.9 record |
 | replays | `python3 -m tb.logic_after --record <record.npz>` on base and lever1 | tt | every figure as in the run itself | under 1 |
+| u1 | `python3 -m tb.record_cpu --code 7 --options "klu reltol=0.001" --marks 1.4e-6` | tt | see section 6 | 286.7 |
+| u2 | `python3 -m tb.record_cpu --code 7 --options "klu trtol=14 reltol=0.001" --marks 1.4e-6` | tt | see section 6 | 268.1 |
