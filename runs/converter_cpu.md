@@ -6,7 +6,7 @@ at once. Sections 1 to 3 give runs made outside CI on 2026-12-22 with the bench 
 (aperture ramps ahead of the sine, before the two samples beyond full scale), the front
 amplifier before its noise change (9b08f9d) and the comparator before its select gating
 (ce226ab). Section 4 gives the runs of the design as of ce226ab with the bench that CI runs,
-the trim then still in the bench's own process. Sections 5 to 7 give runs of 2026-12-23 on the
+the trim then still in the bench's own process. Sections 5 to 9 give runs of 2026-12-23 on the
 design as of commit 3f97e6d, at most two of them at once beside other runs on the machine. CI
 times its own runs again, and its command logs hold their trim_cpu_s and record_cpu_s.
 
@@ -163,9 +163,28 @@ time points and averaged with the trapezoidal rule, misses part of the current p
 switching edges. The power and the codes next to a threshold therefore depend on how densely
 the record is sampled, which the step-halving run (design review R26) will show as well.
 
-## 8 Run log of 2026-12-23
+## 8 Whole runs with the bench's options
 
-Every measurement of sections 5 to 7 is listed below with its command. Runs by hand used the
+The table below gives the whole runs with the options that tb/converter.py now sets, made by
+`signoff sim signoff/drumlin.toml converter --corner C --samples 0 -j 1 --out /tmp/cpu/<run>`.
+
+| Corner | Trim code | Trim CPU s | Record CPU s | Whole run CPU s |
+|---|---|---|---|---|
+| tt | 7 | 150.3 | 2485.4 | 2635.8 |
+| ss_cold | 13 | 161.6 | 2783.4 | 2945.1 |
+
+The ss_cold run gave a code error of 1 LSB and 2.967 mW, and the sample at -0.9 V gave code 21
+there, against 6 at tt. No ss_cold run of the current design with the old options was made, so
+its change is not measured. Both runs are far from 25 CPU-minutes, at 43.9 and 49.1. The input bridges are the largest cost left (section 6), and
+the record without them moves the power (section 7), so the next step is a power figure that
+does not depend on how densely the record is sampled, for example the charge of each supply
+integrated by the simulator itself, before the bridges are taken out. The step-halving run of
+design review R26 needs no setting beyond the bench's own, `python3 -m tb.converter --step 0.5e-9`
+in the environment of a tt run folder, which now runs with device bypass and trtol=14.
+
+## 9 Run log of 2026-12-23
+
+Every measurement of sections 5 to 8 is listed below with its command. Runs by hand used the
 environment of a `signoff sim` run folder (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
 SIGNOFF_TEMP, SIGNOFF_CORNER and SPICE_USERINIT_DIR).
 
@@ -182,3 +201,4 @@ SIGNOFF_TEMP, SIGNOFF_CORNER and SPICE_USERINIT_DIR).
 | replays | `python3 -m tb.logic_after --record <record.npz>` on base and lever1 | tt | every figure as in the run itself | under 1 |
 | u1 | `python3 -m tb.record_cpu --code 7 --options "klu reltol=0.001" --marks 1.4e-6` | tt | see section 6 | 286.7 |
 | u2 | `python3 -m tb.record_cpu --code 7 --options "klu trtol=14 reltol=0.001" --marks 1.4e-6` | tt | see section 6 | 268.1 |
+| final ss_cold | `signoff sim signoff/drumlin.toml converter --corner ss_cold --samples 0 -j 1 --out /tmp/cpu/final_ss_cold` | ss_cold | trim code 13, code error 1 LSB, power 2.967 mW | 2945.1 |
