@@ -161,7 +161,7 @@ this is not taken. The vdda current averaged over the sine is 1,154 uA with the 
 near the 1 ns step cap, about 1,290 points a microsecond, and the supply current, read at the
 time points and averaged with the trapezoidal rule, misses part of the current pulses of the
 switching edges. The power and the codes next to a threshold therefore depend on how densely
-the record is sampled, which the step-halving run (design review R26) will show as well.
+the record is sampled, which the step-halving run of design review R26 can test.
 
 ## 8 Whole runs with the bench's options
 
@@ -175,8 +175,9 @@ The table below gives the whole runs with the options that tb/converter.py now s
 
 The ss_cold run gave a code error of 1 LSB and 2.967 mW, and the sample at -0.9 V gave code 21
 there, against 6 at tt. No ss_cold run of the current design with the old options was made, so
-its change is not measured. Both runs are far from 25 CPU-minutes, at 43.9 and 49.1. The input bridges are the largest cost left (section 6), and
-the record without them moves the power (section 7), so the next step is a power figure that
+its change is not measured. Both runs are far from 25 CPU-minutes, at 43.9 and 49.1
+CPU-minutes. The input bridges are the largest cost left (section 6), and the record without
+them moves the power (section 7), so the next step is a power figure that
 does not depend on how densely the record is sampled, for example the charge of each supply
 integrated by the simulator itself, before the bridges are taken out. The step-halving run of
 design review R26 needs no setting beyond the bench's own, `python3 -m tb.converter --step 0.5e-9`
