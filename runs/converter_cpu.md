@@ -6,8 +6,9 @@ at once. Sections 1 to 3 give runs made outside CI on 2026-12-22 with the bench 
 (aperture ramps ahead of the sine, before the two samples beyond full scale), the front
 amplifier before its noise change (9b08f9d) and the comparator before its select gating
 (ce226ab). Section 4 gives the runs of the design as of ce226ab with the bench that CI runs,
-the trim then still in the bench's own process. CI times its own runs again, and its command
-logs hold their trim_cpu_s and record_cpu_s.
+the trim then still in the bench's own process. Sections 5 to 9 give runs of 2026-12-23 on the
+design as of commit 3f97e6d, at most two of them at once beside other runs on the machine. CI
+times its own runs again, and its command logs hold their trim_cpu_s and record_cpu_s.
 
 ## 1 Ten cycles at ss_cold
 
@@ -75,3 +76,130 @@ Mismatch sample 1 stopped in the operating point of its trim (doc/failures.rst, 
 and a second step-halving run at tt with the gated selects were killed by the kernel for memory
 when eleven runs held about 3.4 GB each (doc/failures.rst, 1.7), so the step halving is not yet
 shown on the current design.
+
+## 5 Device bypass and trtol on the whole record
+
+The table below compares the whole run at tt with the bench's options before this change and with
+device bypass and a trtol of 14 added. Both runs read the same netlists, those that
+`signoff sim signoff/drumlin.toml converter --corner tt --samples 0 -j 1 --out /tmp/cpu/lever1`
+wrote. That command made the second run. The first was `python3 -m tb.converter --options klu`,
+started by hand in the environment of the same run folder.
+
+| Options | Trim CPU s | Record CPU s | Whole run CPU s | Code error | Power | Trim hold | Aperture spread |
+|---|---|---|---|---|---|---|---|
+| klu | 167.3 | 3219.9 | 3387.3 | 0 LSB | 2.165 mW | 0.24 % | 0.009 ns |
+| klu bypass=1 trtol=14 | 150.3 | 2485.4 | 2635.8 | 1 LSB | 2.154 mW | 0.44 % | 0.054 ns |
+
+The record's CPU time fell by 23% and the trim's by 10%. Both runs chose trim code 7, and their
+sixteen trim readings agree within 0.008 uA. Two of the 64 codes moved, each by 1 LSB, and both
+sit next to a decision threshold. Sample 5 at -325.1 mV went from 75 to 76 and sample 37 at
++325.1 mV from 180 to 179, against ideal codes of 75 and 180. That raised the code error from 0 to
+1 LSB. The aperture delay (4.43 and 4.46 ns), the rise of valid (35.26 cycles), the flash
+figures and the codes of the samples beyond full scale were the same in both runs.
+
+Both runs gave the sample at -0.9 V the output code 6 and a lowest flash code of 1, so the rows
+overrange_low and flash_low are missed with and without the new options.
+
+The new options were kept. The base run took 3,220 CPU-s for the record where section 4 gave
+2,768 s for an earlier design, so a whole run of the current design is near 56 CPU-minutes at tt
+before this change and 44 after it, still well above 25.
+
+## 6 Where the remaining time goes
+
+The stretch runs below use `python3 -m tb.record_cpu --code 7 --options "klu bypass=1 trtol=14
+reltol=0.001" --marks 1.4e-6`, in the environment of the tt run folder, with the deck edited as
+the first column says. The stretch is the first 1.4 us, 0.4 us with pd high and five cycles.
+Points and iterations are counts of ngspice itself, so they do not depend on the load of the
+machine as the CPU time does.
+
+| Deck | CPU s | Accepted points | Rejected points | Newton iterations |
+|---|---|---|---|---|
+| Record deck | 158.4 | 4,028 | 1,256 | 21,535 |
+| Output bridges (dac_bridge) removed | 178.0 | 3,988 | 1,236 | 20,962 |
+| Logic and output bridges removed, input bridges kept | 203.2 | 3,988 | 1,236 | 20,962 |
+| Input bridges, logic and output bridges removed | 88.5 | 1,745 | 103 | 9,234 |
+
+The input bridges (adc_bridge) alone more than double the time points and the Newton iterations,
+and they cause nearly all the rejected points. The logic and its output bridges cost next to
+nothing. The same record deck took 125.8 CPU-s, 3,434 points, 1,175 rejections and 19,552
+iterations from 1.4 to 2.4 us (`--marks 1.4e-6 2.4e-6`), so the stretch stands for the cycles
+that follow.
+
+The two options of section 5 were then taken apart on the same stretch of the record deck.
+
+| Options | CPU s | Accepted points | Rejected points | Newton iterations |
+|---|---|---|---|---|
+| klu reltol=0.001 | 184.6 | 3,929 | 1,217 | 20,686 |
+| klu trtol=14 reltol=0.001 | 190.3 | 3,929 | 1,217 | 20,686 |
+| klu bypass=1 trtol=14 reltol=0.001 | 158.4 | 4,028 | 1,256 | 21,535 |
+
+With the bridges in the deck, trtol=14 leaves every count unchanged, because the bridges' events
+and not the truncation error set the step. The gain of section 5 therefore comes from device
+bypass, which makes each iteration cheaper. The trtol of 14 stays in the bench only because the
+whole runs were made with it.
+
+Bridge delays of 0.1 ns instead of the default 1 ns (`--edit` on the tologic model) left the
+stretch at 4,028 points, 1,283 rejections and 21,283 iterations, so the delay is not the cause.
+
+## 7 The logic after the record
+
+Because the input bridges cost half the record, the record was also run without bridges, logic
+and output bridges, and rtl/align.sv was then run in Icarus on the digits as the input bridges
+would have passed them (tb/logic_after.py). Replayed on the saved waveforms of the two
+runs of section 5 (`python3 -m tb.logic_after --record <record.npz>`), it gave every code and
+every figure of those runs unchanged, so the replay stands for d_cosim. The record without
+bridges used the options of section 5 and the netlists of the tt run folder.
+
+| Record | Time points | Record CPU s | Code error | Codes moved against section 5 | Power | Lowest flash code | Aperture spread |
+|---|---|---|---|---|---|---|---|
+| With bridges, logic in d_cosim | 70,536 | 2485.4 | 1 LSB | none | 2.154 mW | 1 | 0.054 ns |
+| Without bridges, logic replayed | 26,544 | 1205.9 | 0 LSB | 6, each by 1 LSB, against the run with bridges | 1.924 mW | 0 | 0.047 ns |
+
+The record's CPU time halves, but the power falls by 11% and the lowest flash code changes, so
+this is not taken. The vdda current averaged over the sine is 1,154 uA with the bridges and
+1,028 uA without, while the other supplies agree within 1 uA. Without the bridges ngspice runs
+near the 1 ns step cap, about 1,290 points a microsecond, and the supply current, read at the
+time points and averaged with the trapezoidal rule, misses part of the current pulses of the
+switching edges. The power and the codes next to a threshold therefore depend on how densely
+the record is sampled, which the step-halving run of design review R26 can test.
+
+## 8 Whole runs with the bench's options
+
+The table below gives the whole runs with the options that tb/converter.py now sets, made by
+`signoff sim signoff/drumlin.toml converter --corner C --samples 0 -j 1 --out /tmp/cpu/<run>`.
+
+| Corner | Trim code | Trim CPU s | Record CPU s | Whole run CPU s |
+|---|---|---|---|---|
+| tt | 7 | 150.3 | 2485.4 | 2635.8 |
+| ss_cold | 13 | 161.6 | 2783.4 | 2945.1 |
+
+The ss_cold run gave a code error of 1 LSB and 2.967 mW, and the sample at -0.9 V gave code 21
+there, against 6 at tt. No ss_cold run of the current design with the old options was made, so
+its change is not measured. Both runs are far from 25 CPU-minutes, at 43.9 and 49.1
+CPU-minutes. The input bridges are the largest cost left (section 6), and the record without
+them moves the power (section 7), so the next step is a power figure that
+does not depend on how densely the record is sampled, for example the charge of each supply
+integrated by the simulator itself, before the bridges are taken out. The step-halving run of
+design review R26 needs no setting beyond the bench's own, `python3 -m tb.converter --step 0.5e-9`
+in the environment of a tt run folder, which now runs with device bypass and trtol=14.
+
+## 9 Run log of 2026-12-23
+
+Every measurement of sections 5 to 8 is listed below with its command. Runs by hand used the
+environment of a `signoff sim` run folder (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
+SIGNOFF_TEMP, SIGNOFF_CORNER and SPICE_USERINIT_DIR).
+
+| Run | Command | Corner | Figures | CPU s |
+|---|---|---|---|---|
+| lever1 | `signoff sim signoff/drumlin.toml converter --corner tt --samples 0 -j 1 --out /tmp/cpu/lever1` | tt | trim code 7, code error 1 LSB, power 2.154 mW | 2635.8 |
+| base | `python3 -m tb.converter --options klu` | tt | trim code 7, code error 0 LSB, power 2.165 mW | 3387.3 |
+| s1 | `python3 -m tb.record_cpu --code 7 --options "klu bypass=1 trtol=14 reltol=0.001" --marks 1.4e-6 2.4e-6` | tt | see section 6 | 367.5 |
+| s2 | s1 with the input bridges, logic and output bridges removed by `--edit` | tt | first mark only, the second stopped with an error | 88.5 to 1.4 us |
+| v2 | s1 with `--marks 1.4e-6` and the output bridges replaced by 1 kohm loads | tt | see section 6 | 261.5 |
+| v3 | v2 with the logic removed as well | tt | see section 6 | 294.9 |
+| t1 | s1 with `--marks 1.4e-6` and rise_delay=fall_delay=1e-10 on the input bridges | tt | see section 6 | 259.7 |
+| nobr | a script that writes the deck of `tb.logic_after --code 7` and runs it with model.spice, then `python3 -m tb.logic_after --record <record.npz>` | tt | code error 0 LSB, power 1.924 mW, 6 codes moved against lever1 and 8 against base | 1205.9 record |
+| replays | `python3 -m tb.logic_after --record <record.npz>` on base and lever1 | tt | every figure as in the run itself | under 1 |
+| u1 | `python3 -m tb.record_cpu --code 7 --options "klu reltol=0.001" --marks 1.4e-6` | tt | see section 6 | 286.7 |
+| u2 | `python3 -m tb.record_cpu --code 7 --options "klu trtol=14 reltol=0.001" --marks 1.4e-6` | tt | see section 6 | 268.1 |
+| final ss_cold | `signoff sim signoff/drumlin.toml converter --corner ss_cold --samples 0 -j 1 --out /tmp/cpu/final_ss_cold` | ss_cold | trim code 13, code error 1 LSB, power 2.967 mW | 2945.1 |
