@@ -75,9 +75,11 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/
 ## 4 Use
 
 Two commands set up a fresh machine of this kind. The first runs the main job, the converter
-bench at the typical corner. It trims the part, converts the aperture ramps and the 64-sample
-sine, and prints the trim code, the 64 codes beside the ideal ones, the code error, the aperture
-delay and the power. The second passes the tests.
+bench at the typical corner, which takes about 45 minutes of one core. It trims the part and
+converts the aperture ramps and the 64-sample sine. It prints the sign-off's verdict on the
+converter's rows and then the bench's log, with the trim code, the 64 codes beside the ideal ones,
+the code error, the aperture delay and the power. A missed row does not stop it, and it fails only
+when the simulation fails and gives no code error. The second passes the tests.
 
 ```
 python3 -m pip install -r requirements.txt && make converter CORNER=tt
