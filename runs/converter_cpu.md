@@ -203,3 +203,26 @@ SIGNOFF_TEMP, SIGNOFF_CORNER and SPICE_USERINIT_DIR).
 | u1 | `python3 -m tb.record_cpu --code 7 --options "klu reltol=0.001" --marks 1.4e-6` | tt | see section 6 | 286.7 |
 | u2 | `python3 -m tb.record_cpu --code 7 --options "klu trtol=14 reltol=0.001" --marks 1.4e-6` | tt | see section 6 | 268.1 |
 | final ss_cold | `signoff sim signoff/drumlin.toml converter --corner ss_cold --samples 0 -j 1 --out /tmp/cpu/final_ss_cold` | ss_cold | trim code 13, code error 1 LSB, power 2.967 mW | 2945.1 |
+
+## 10 Runs of the final design and step halving
+
+The table below gives the runs of the design with the resized front amplifier and the Miller
+amplifiers' output clamps (commit c766ca1 and the two commits after it, which changed no design
+file), started at 07:33 on 2026-12-23 with six converter runs, one crossings run and one fault run
+at once on 8 cores. The tt and mismatch runs come from `signoff sim signoff/drumlin.toml converter
+--corner tt --samples 3 -j 4 --out /tmp/lead/conv_mm`, the ss_cold run from the same command with
+`--corner ss_cold --samples 0 -j 1`. The half-step run is `python3 -m tb.converter --step 0.5e-9`
+in the environment of the tt run folder.
+
+| Run | Trim code | Trim CPU s | Record CPU s | Whole run CPU s | Code error | Power |
+|---|---|---|---|---|---|---|
+| tt | 7 | 90.8 | 2021.1 | 2112.0 | 0 LSB | 2.256 mW |
+| tt, mismatch samples 1 to 3 | 7 | 82.6 to 105.9 | 1982.8 to 2035.2 | 2065.4 to 2141.1 | 1, 1, 1 LSB | 2.209 to 2.276 mW |
+| ss_cold | 13 | 94.7 | 2107.2 | 2201.9 | 1 LSB | 3.010 mW |
+| tt, half step (0.5 ns) | 7 | 99.0 | 2133.8 | 2232.8 | 0 LSB | 2.257 mW |
+
+Every run gave output codes 0 and 255 and flash codes 0 and 3 for the two samples beyond full
+scale. The half-step run gave the same 64 codes as the tt run at the bench's 1 ns step, and
+took 6% more record CPU, so the step is not what sets the time points (section 6). A converter
+run now costs 35 to 37 CPU-minutes, against 25 asked and 44 to 49 in section 8, which ran before
+the clamps and with fewer runs at once.
