@@ -224,5 +224,6 @@ in the environment of the tt run folder.
 Every run gave output codes 0 and 255 and flash codes 0 and 3 for the two samples beyond full
 scale. The half-step run gave the same 64 codes as the tt run at the bench's 1 ns step, and
 took 6% more record CPU, so the step is not what sets the time points (section 6). A converter
-run now costs 35 to 37 CPU-minutes, against 25 asked and 44 to 49 in section 8, which ran before
-the clamps and with fewer runs at once.
+run now costs 35 to 37 CPU-minutes, against 25 asked. Section 8 gave 44 and 49 CPU-minutes with
+the same options on the design before the front amplifier's resize and the clamps; the cause of
+the difference was not traced.
