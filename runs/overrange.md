@@ -123,8 +123,10 @@ Both samples move the two directions apart by 175 to 215 mV, the same way round.
 overrange_recovery (at least 50 mV) is missed in both, and the rising residue of sample 1 lies
 below the 0.75 V that code 255 needs. The fix is not yet enough at ss_cold in mismatch.
 
-A run of the bench with --chain (pair 5-6 and the flash, to read the codes) at ss_cold was stopped
-after 37.7 CPU-minutes without a result.
+A run of the bench with an option --chain (pair 5-6 and the flash, to read the codes) at ss_cold
+was stopped after 37.7 CPU-minutes without a result. The option never gave a result and was
+taken out of the bench, whose figures at tt were unchanged after that (278.2 mV, `signoff sim
+signoff/drumlin.toml overrange --corner tt --samples 0 -j 1 --out /tmp/lead/or_tt`).
 
 ## 7 Mismatch samples at tt and ff_hot
 
