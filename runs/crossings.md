@@ -1,0 +1,69 @@
+# Block benches at the crossed corners
+
+The block benches were run once, outside CI, at the five crossed corners of runs/crossings.toml,
+on the design of commit c766ca1 (front amplifier resized, Miller amplifiers with output clamps):
+
+    make crossings JOBS=1
+
+which runs `signoff sim runs/crossings.toml settling stability noise startup trim comparator
+clockgen switches overrange --corner ss_hot,ff_hot_low,ff_cold,ss_cold_low_rc,ff_hot_high_rc
+--samples 0 -j 1 --out build/crossings`, started at 07:33 on 2026-12-23. The corners are given in
+the table below.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot | ss | 1.71 V | 105 C | high |
+| ff_hot_low | ff | 1.71 V | 105 C | low |
+| ff_cold | ff | 1.89 V | -40 C | low |
+| ss_cold_low_rc | ss | 1.71 V | -40 C | low |
+| ff_hot_high_rc | ff | 1.89 V | 105 C | high |
+
+## 1 Rows over the five crossings
+
+The table below gives each row's worst figure over the crossings as the run printed it. The noise
+bench runs at 105 C and the trim bench at 27 C and each of the three supplies, as at the main
+corners.
+
+| Row | Limit | Worst | Where | Range over the crossings | Status |
+|---|---|---|---|---|---|
+| settling | at most 80 ns | 56.8 ns | ff_cold | 40.4 to 56.8 ns | met |
+| noise | at most 350 uV | 326.9 uV | ff_cold | 284.0 to 326.9 uV | met |
+| noise_stretch | at most 250 uV | 326.9 uV | ff_cold | 284.0 to 326.9 uV | missed (stretch) |
+| startup | at most 5 us | 4.18 us | ss_hot | 2.16 to 4.18 us | met |
+| bias_trim | at most 5% | 2.48% | ff_hot_low, 1.89 V | 0.61 to 2.48% | met |
+| overrange_recovery | at least 50 mV | 138.4 mV | ff_hot_low | 138.4 to 376.4 mV | met |
+| saturation_margin | at least 50 mV | 53.8 mV | ss_hot | 53.8 to 90.3 mV | met |
+| comparator_trip_stage | at most 150 mV | 8.19 mV | ff_hot_high_rc | 0.55 to 8.19 mV | met |
+| comparator_trip_flash | at most 100 mV | 1.86 mV | ss_cold_low_rc | 0.06 to 1.86 mV | met |
+| comparator_decision | at most 5 ns | 3.35 ns | ss_hot | 3.18 to 3.35 ns | met |
+| clock_gap | at least 1 ns | 1.50 ns | ff_cold | 1.50 to 2.58 ns | met |
+| clock_lead | at least 0.5 ns | 1.56 ns | ff_cold | 1.56 to 2.79 ns | met |
+| switch_input_spread | at most 100 ohm | 12.4 ohm | ss_cold_low_rc | 4.9 to 12.4 ohm | met |
+| switch_input | at most 320 ohm | 81.9 ohm | ff_hot_low | 37.4 to 81.9 ohm | met |
+| switch_sample | at most 1300 ohm | 239 ohm | ss_hot | 108 to 239 ohm | met |
+| switch_series_front | at most 640 ohm | 450 ohm | ss_cold_low_rc | 245 to 450 ohm | met |
+| switch_series_later | at most 2600 ohm | 2155 ohm | ss_cold_low_rc | 848 to 2155 ohm | met |
+| pm_stage1 to pm_common_mode | see section 2 | | | | not measured at ss_cold_low_rc |
+
+## 2 Loop margins
+
+The stability bench gave every figure at four of the crossings, listed in the table below from
+each run's command.log, in degrees.
+
+| Corner | pm_stage1 | pm_stage2 | pm_autozero | front common mode | pm_stage3 | pm_stage4 | pm_stage5 | pm_stage6 | Miller common mode |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 70.4 | 74.9 | 81.8 | 61.9 | 61.7 | 61.7 | 61.8 | 70.8 | 103.3 |
+| ff_hot_low | 60.8 | 61.4 | 82.3 | 59.7 | 57.0 | 57.0 | 57.1 | 65.3 | 103.2 |
+| ff_cold | 67.7 | 65.6 | 83.6 | 48.5 | 61.1 | 61.1 | 61.2 | 69.4 | 101.5 |
+| ff_hot_high_rc | 73.6 | 69.3 | 84.4 | 65.5 | 62.6 | 62.6 | 62.7 | 71.7 | 104.1 |
+
+The lowest margins lie at ff_hot_low, 57.0 degrees for stages 3 to 5 against 55, and in the
+front amplifier's common-mode loop at ff_cold, 48.5 degrees against 45.
+
+At ss_cold_low_rc the bench stopped with no value for the common-mode loops of stages 4 and 6.
+A scratch run of the Miller part alone at that corner, with the bench's margin function wrapped
+to print the loop gain, gave differential margins of 60.7 and 69.3 degrees for stages 3 and 4
+(60.9 and 69.4 for 5 and 6) and 100.9 degrees for the common-mode loops of stages 3 and 5. The
+common-mode loop gain of stages 4 and 6, which amplify in p1, lies between 0.72 and 0.79 from
+100 Hz to 1 GHz, with no unity crossing, where stages 3 and 5 show a low-frequency loop gain of
+9.6. The cause has not been traced, and the case stands in signoff/pending.
