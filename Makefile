@@ -28,7 +28,7 @@ logic: | build
 # ------------------------------------------------------------------------------
 # Main job: the whole converter at one corner, with its codes and code error
 # ------------------------------------------------------------------------------
-# About 45 minutes at tt on one core. The sign-off's verdict on the rows is printed but does not
+# About 35 minutes at tt on one core. The sign-off's verdict on the rows is printed but does not
 # stop the target; only a record that gave no code error (a failed simulation) does.
 CONVERTER_LOG := build/converter/spec/converter/$(CORNER)/command.log
 converter:

@@ -238,9 +238,12 @@ best figure.
 ---------------
 
 The table below gives, for each finding, what its covering bench or test showed on the
-schematic. The figures come from the whole `.ci/run` on a clean clone of commit 0c87464 on
-2026-12-23, at tt, ss_cold and ff_hot (in that order), unless a figure names another run. A
-finding whose bench does not exist yet says so, and its rows stand in signoff/pending.
+schematic, at tt, ss_cold and ff_hot (in that order) unless a figure names another run. The
+figures of R1 to R19 come from the whole `.ci/run` on a clean clone of commit 0c87464 on
+2026-12-23, except in R8, R10 and R13, whose figures and those of R20 to R33 come from the
+whole `.ci/run` on a clean clone of commit 119494f on the same day, which took 39.8 minutes on
+8 cores. A finding whose bench does not exist yet says so, and its rows stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -280,18 +283,17 @@ finding whose bench does not exist yet says so, and its rows stand in signoff/pe
        the fold cascodes set the margin at ff_hot.
      - covered
    * - R8
-     - The flash bits hold through their window in every cycle at every corner (flash_hold met),
-       and the +0.9 V sample gives flash code 3 and output code 255 at every corner. The -0.9 V
-       sample gives output code 6 and 21 at tt and ss_cold and 0 at ff_hot, so flash code 0 is
-       seen at ff_hot only (rows flash_low and overrange_low).
-     - open, listed
+     - The flash bits hold through their window in every cycle at every corner (flash_hold met).
+       The +0.9 V sample gives flash code 3 and output code 255, and the -0.9 V sample after it
+       flash code 0 and output code 0, at every corner and in the three mismatch samples, since
+       the Miller amplifiers recover from saturation (R21).
+     - covered
    * - R9
      - settle_us 2.45, 1.85 and 2.96 us after a ramp with pd high, pd current below 0.12 uA.
      - covered; Icarus reset test not written
    * - R10
-     - Record checks tested. Ten cycles at ss_cold took 425 CPU-s, and whole runs take 44 to
-       55 CPU-minutes (runs/converter_cpu.md and this run), so the bench's time-out is 112 minutes and the
-       12-minute aim is missed by a factor of about four.
+     - Record checks tested. Whole runs took 31.0 to 34.9 CPU-minutes (1,863 s at ff_hot to
+       2,092 s at ss_cold), so the 12-minute aim is missed by a factor of about three (R23).
      - covered, CPU aim missed
    * - R11
      - bias_error_pct at most 0.88%, 0.79% and 3.13% over 1.71, 1.8 and 1.89 V with the one
@@ -302,10 +304,9 @@ finding whose bench does not exist yet says so, and its rows stand in signoff/pe
        bias_trim_crossed met at ss_low_r and ff_high_r.
      - fixed
    * - R13
-     - Read at the amplifiers' own sources: corners within 3.52%, and at most 4.98% in 16
-       mismatch samples at tt, after the front amplifier's redesign for noise, whose smaller
-       common-mode mirror adds mismatch to the output stage.
-     - fixed, with little margin in mismatch
+     - Read at the amplifiers' own sources: corners within 2.48%, and at most 2.77% in 16
+       mismatch samples at tt after the output stage's resize (R20).
+     - fixed
    * - R14
      - Largest step 2.9% and rounding 1.44% from the measured spread.
      - covered
@@ -327,3 +328,49 @@ finding whose bench does not exist yet says so, and its rows stand in signoff/pe
    * - R19
      - See R7.
      - covered
+   * - R20
+     - 48 draws at tt on the resized front amplifier (ib mirrors 4 um long, replica a full copy
+       of the output device, longer output devices): mean 1.95%, sigma 0.90%, mean plus three
+       sigma 4.65%, largest 4.59% (runs/bias_mismatch.md). The row's 16 draws give 2.77% at
+       worst. What is left is the output pair's common part, sigma 1.61%.
+     - fixed; the 4% aim is missed
+   * - R21
+     - Output pfet clamps bound the Miller amplifiers' swing, so stage 3 reaches 278, 90 and
+       169 mV beyond full scale in the over-range bench. The converter gives codes 0 and 255 and
+       flash codes 0 and 3 at every corner and in the three mismatch samples, in this run and
+       in runs/converter_cpu.md, section 10. Two mismatch samples of the over-range bench at ss_cold miss its row (-58.5 and
+       43.4 mV, runs/overrange.md).
+     - fixed at the corners; ss_cold in mismatch open, listed
+   * - R22
+     - The trim starts from pd high and reads mon as a time average. All three samples give a
+       figure, 1, 1 and 1 LSB, in runs/converter_cpu.md, section 10, and in this run.
+     - fixed
+   * - R23
+     - Device bypass took a fifth off the record, trtol and the bridge delays nothing. A run
+       took 31.0 to 34.9 CPU-minutes in this run against 25, and CI 39.8 minutes on 8 cores.
+     - open, listed (converter_cpu)
+   * - R24
+     - The main job prints the sign-off's verdict and then the bench's log, and fails only when
+       no code error was printed. The README's first command, run on a clean clone of commit
+       119494f with an empty HOME, took 35 minutes, printed trim code 7, the 64 codes beside
+       the ideal ones, a code error of 0 LSB and 2.256 mW, and exited with status 0 while
+       model_agreement stood unmeasured.
+     - fixed
+   * - R25
+     - saturation_margin 84.8, 91.0 and 73.2 mV, and 53.8 mV at worst over the crossings
+       (ss_hot, runs/crossings.md).
+     - fixed
+   * - R26
+     - The half-step run at tt gave the same 64 codes as the run at 1 ns (runs/converter_cpu.md,
+       section 10).
+     - covered
+   * - R30
+     - The trim and settling benches find devices by type and nets. tests/test_devices.py
+       tests the lookup, and `make test-schematic` compares it with the instance names at tt
+       (41 devices). The noise bench still names its devices.
+     - open for the noise bench, listed
+   * - R33
+     - The whole `.ci/run` used 239 CPU-minutes (14,360 s of user and system time), against
+       200, so it would take about two hours on 2 cores. The six converter runs take 200 of
+       them, and the faults check took 139 s of wall time.
+     - open, listed (converter_cpu)

@@ -30,40 +30,47 @@ vrefp, vrefn --> ref_ladder --> comparator thresholds
 
 Every block is a transistor-level circuit on the SKY130 kit, and the whole converter converts on
 transistors at every corner. The table below gives the figures from the schematic, from the whole
-`.ci/run` on a clean clone of commit 0c87464 on 2026-12-23 (the sign-off of signoff/drumlin.toml
-and signoff/crossings.toml at tt, ss_cold and ff_hot, which took 57 minutes on 8 cores). No figure
-comes from the model, which is not built yet.
+`.ci/run` on a clean clone of commit 119494f on 2026-12-23 (the sign-off of signoff/drumlin.toml
+and signoff/crossings.toml at tt, ss_cold and ff_hot, which took 39.8 minutes on 8 cores). No
+figure comes from the model, which is not built yet.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot) | Bench |
 |---|---|---|---|
 | code_error_tt | at most 1 LSB | 0 LSB | converter |
-| code_error | at most 2 LSB | 0 / 0 / 1 LSB | converter |
-| code_error_mismatch, 3 samples at tt | at most 2 LSB | 1, 1 LSB; sample 1 gives no figure (open) | converter |
-| power | at most 4.5 mW | 2.16 mW | converter |
-| aperture_spread (own row), aperture delay | 0.3 ns | 0.009 / 0.002 / 0.021 ns; delay 4.43 / 5.00 / 3.82 ns | converter |
-| flash_hold, flash_high, overrange_high (own rows) | 0 moves, code 3, code 255 | met at every corner | converter |
-| flash_low, overrange_low (own rows) | code 0, code 0 | 1, 6 / 1, 21 / 0, 0 (open) | converter |
-| noise, at 105 C (estimate) | at most 350 uV | 304 / 283 / 326 uV | noise |
-| settling | at most 80 ns | 52.8 / 66.4 / 38.4 ns | settling |
-| pm_stage1, pm_stage2 | at least 55 deg | 70.1, 71.1 / 77.7, 84.8 / 62.1, 61.3 deg | stability |
-| pm_stage3 to pm_stage6 | at least 55 deg | 64.9 to 74.2 / 69.5 to 78.9 / 60.9 to 69.9 deg | stability |
-| pm_autozero | at least 55 deg | 83.4 / 83.5 / 83.0 deg | stability |
-| pm_common_mode | at least 45 deg | 59.3 / 68.3 / 61.5 deg | stability |
+| code_error | at most 2 LSB | 0 / 1 / 1 LSB | converter |
+| code_error_mismatch, 3 samples at tt | at most 2 LSB | 1, 1, 1 LSB | converter |
+| power | at most 4.5 mW | 2.26 mW | converter |
+| aperture_spread (own row), aperture delay | 0.3 ns | 0.060 / 0.012 / 0.057 ns; delay 4.49 / 5.02 / 3.91 ns | converter |
+| flash_hold, flash_low, flash_high (own rows) | 0 moves, code 0, code 3 | met at every corner and sample | converter |
+| overrange_low, overrange_high (own rows) | code 0, code 255 | met at every corner and sample | converter |
+| overrange_recovery (own row) | at least 50 mV | 278 / 90 / 169 mV | overrange |
+| noise, at 105 C (estimate) | at most 350 uV | 304 / 284 / 327 uV | noise |
+| settling | at most 80 ns | 53.3 / 65.7 / 40.1 ns | settling |
+| saturation_margin (own row) | at least 50 mV | 84.8 / 91.0 / 73.2 mV | settling |
+| pm_stage1, pm_stage2 | at least 55 deg | 69.8, 69.9 / 78.8, 84.7 / 61.0, 59.1 deg | stability |
+| pm_stage3 to pm_stage6 | at least 55 deg | 61.5 to 70.3 / 66.4 to 75.5 / 57.2 to 65.6 deg | stability |
+| pm_autozero | at least 55 deg | 83.3 / 83.3 / 82.8 deg | stability |
+| pm_common_mode | at least 45 deg | 53.4 / 62.8 / 58.8 deg | stability |
 | startup | at most 5 us | 2.45 / 1.85 / 2.96 us | startup |
-| bias_trim, at 1.71 to 1.89 V | at most 5% | 1.62 / 1.26 / 3.52 % | trim |
-| bias_trim_mismatch, 16 samples at tt | at most 5% | 4.98 % | trim |
+| bias_trim, at 1.71 to 1.89 V | at most 5% | at most 2.48% (ff_hot, 1.89 V) | trim |
+| bias_trim_mismatch, 16 samples at tt | at most 5% | 2.77 % | trim |
 | bias_trim_crossed (own row) | at most 5% | met | trim, crossings |
-| comparator trip, stage and flash (own rows) | 150 mV, 100 mV | 0.57 / 2.45 / 0.69 mV | comparator |
-| comparator decision (own row) | at most 5 ns | 3.26 / 3.34 / 3.22 ns | comparator |
-| clock gap, clock lead (own rows) | 1 ns, 0.5 ns | 2.00, 2.12 / 2.48, 2.50 / 1.72, 1.91 ns | clockgen |
+| comparator trip, stage and flash (own rows) | 150 mV, 100 mV | at most 2.44 and 1.86 mV | comparator |
+| comparator decision (own row) | at most 5 ns | at most 3.34 ns | comparator |
+| clock gap, clock lead (own rows) | 1 ns, 0.5 ns | at least 1.72 and 1.91 ns | clockgen |
 | switch rows (own rows) | 320, 100, 1300, 640, 2600 ohm | met, stage-1 input at most 110 ohm | switches |
 | enob, model_agreement | 7.3 bit, 0.5 LSB | not measured, open | model |
 
-A converter run takes 46 to 55 CPU-minutes (runs/converter_cpu.md), about four times the 12
-minutes that the design review aimed at. The supply currents at tt, against the budgets of the
-plan, are 430 uA for the front amplifier averaged over a period in the settling bench (450),
-109 uA for each Miller amplifier (150), 14 uA for each comparator
-(30), 17 uA for the clock generator (60) and 50 uA for the bias block (80).
+Over 48 mismatch samples at tt the trimmed bias error has a mean plus three sigma of 4.65%
+(runs/bias_mismatch.md). The block benches at the five crossed corners meet their rows, with the
+lowest margins at ff_hot_low (57.0 degrees for stages 3 to 5) and 53.8 mV of saturation margin at
+ss_hot, but the Miller amplifiers' common-mode loop in stages 4 and 6 gives no margin at ss with
+low RC (runs/crossings.md, open). A converter run takes 31 to 35 CPU-minutes
+(runs/converter_cpu.md) against the 25 that the design review asked for, and the whole sign-off
+239 CPU-minutes. The supply currents at tt, against the budgets of the plan, are 487 uA for the
+front amplifier averaged over a period in the settling bench (450), 109 uA for each Miller
+amplifier (150), 14 uA for each comparator (30), 17 uA for the clock generator (60) and 50 uA for
+the bias block (80).
 
 ## 3 Tools
 
@@ -75,7 +82,7 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/
 ## 4 Use
 
 Two commands set up a fresh machine of this kind. The first runs the main job, the converter
-bench at the typical corner, which takes about 45 minutes of one core. It trims the part and
+bench at the typical corner, which takes about 35 minutes of one core. It trims the part and
 converts the aperture ramps and the 64-sample sine. It prints the sign-off's verdict on the
 converter's rows and then the bench's log, with the trim code, the 64 codes beside the ideal ones,
 the code error, the aperture delay and the power. A missed row does not stop it, and it fails only
@@ -99,6 +106,6 @@ corner and ends in SIGNOFF OPEN while rows stand in signoff/pending, and CI runs
 | model/ | Trim procedure, measurements and bench set-up |
 | rtl/ | align.sv, digit alignment, correction, output register and wake-up |
 | signoff/ | Configurations, the copy of the locked limits, and the open items |
-| tests/ | Tests of the measurements, the trim procedure, the record checks and the bridged logic |
+| tests/ | Tests of the measurements, the device lookup, the trim procedure, the record checks and the bridged logic; planted faults in tests/faults |
 | doc/ | Design review table and design failure notes |
 | runs/ | Records of runs made outside CI, each naming how it was made |

@@ -227,3 +227,22 @@ took 6% more record CPU, so the step is not what sets the time points (section 6
 run now costs 35 to 37 CPU-minutes, against 25 asked. Section 8 gave 44 and 49 CPU-minutes with
 the same options on the design before the front amplifier's resize and the clamps; the cause of
 the difference was not traced.
+
+## 11 The sign-off in CI
+
+The whole `.ci/run` on a clean clone of commit 119494f, started at 08:39 on 2026-12-23 under
+`/usr/bin/time -v` with an empty HOME, passed its tests and ended in SIGNOFF OPEN after 39.8
+minutes on 8 cores. The README's main command ran beside it on a second clone. The table below
+gives the converter runs as the bench printed them in that run.
+
+| Run | Trim code | Whole run CPU s | Code error | Power |
+|---|---|---|---|---|
+| tt | 7 | 2008.4 | 0 LSB | 2.256 mW |
+| tt, mismatch samples 1 to 3 | 7 | 2023.5 to 2034.2 | 1, 1, 1 LSB | 2.209 to 2.276 mW |
+| ss_cold | 13 | 2092.3 | 1 LSB | 3.010 mW |
+| ff_hot | 1 | 1862.7 | 1 LSB | 2.395 mW |
+
+The whole run used 14,360 CPU-s (239 CPU-minutes) of user and system time, of which the six
+converter runs took 12,050 s (201 CPU-minutes). Against the 200 CPU-minutes asked for the whole
+sign-off, the converter runs alone fill the budget, so CI would need about two hours on 2 cores.
+The open item converter_cpu in signoff/pending holds this.
