@@ -298,6 +298,15 @@ still open. The bench and corner that showed it are named.
    +0.84 V. The recovery row is missed, and in sample 1 the residue lies below the 0.75 V that
    code 255 needs. This part is still open.
 
+4.9 Miller common-mode loop without crossover at ss with low RC
+   In the crossings run (runs/crossings.md) the stability bench gave no common-mode margin for
+   stages 4 and 6 at ss, 1.71 V and -40 C with low resistors and capacitors. Their common-mode
+   loop gain lies flat between 0.72 and 0.79 from 100 Hz to 1 GHz, where stages 3 and 5 show 9.6
+   at low frequency and 101 degrees. The differential loops there keep 60.7 to 69.4 degrees. A
+   flat gain below one points to a common-mode feedback device out of its working region in p1
+   or to a loop broken at another node in that phase, and neither has been checked. The case is
+   open in signoff/pending.
+
 5 Noise bench
 -------------
 
