@@ -302,10 +302,13 @@ still open. The bench and corner that showed it are named.
    In the crossings run (runs/crossings.md) the stability bench gave no common-mode margin for
    stages 4 and 6 at ss, 1.71 V and -40 C with low resistors and capacitors. Their common-mode
    loop gain lies flat between 0.72 and 0.79 from 100 Hz to 1 GHz, where stages 3 and 5 show 9.6
-   at low frequency and 101 degrees. The differential loops there keep 60.7 to 69.4 degrees. A
-   flat gain below one points to a common-mode feedback device out of its working region in p1
-   or to a loop broken at another node in that phase, and neither has been checked. The case is
-   open in signoff/pending.
+   at low frequency and 101 degrees. The differential loops there keep 60.7 to 69.4 degrees.
+   A second scratch run printed the operating point before each common-mode loop. It is the same
+   in both phases (outputs at 0.853 V against a vcm of 0.9 V, cmfb at 0.579 V, first-stage nodes
+   at 0.644 V, inputs at 0.184 V), so the bias point is not what differs. The bench freezes only
+   the cmfb node, and in p1 another common-mode path through the input pair and the stage-4
+   feedback capacitors may remain, which has not been checked. The case is open in
+   signoff/pending.
 
 5 Noise bench
 -------------
