@@ -83,7 +83,7 @@ xccn      zn      outn    sky130_fd_pr__cap_mim_m3_1  w=11.5  l=11.5
 * first-stage node of the high side, so that output device stays on. A saturated residue then
 * stops about one threshold apart instead of at the rails, and the next phase slews back in time.
 * The bodies stay at vdda, since a well on a low output would forward-bias to the drain.
-xmlimp    xp      outn    outp    vdda    sky130_fd_pr__pfet_01v8      w=64   l=0.5  ad=18.56  as=18.56  pd=129.16  ps=129.16   $ high threshold: nearly off at the 0.8 V full scale; 64 by 0.5 um lowers the bound enough for ss_cold
+xmlimp    xp      outn    outp    vdda    sky130_fd_pr__pfet_01v8      w=64   l=0.5  ad=18.56  as=18.56  pd=129.16  ps=129.16   $ high threshold: nearly off at the 0.8 V full scale; 64 by 0.5 um lowers the bound enough for ss_cold with nominal devices
 xmlimn    xn      outp    outn    vdda    sky130_fd_pr__pfet_01v8      w=64   l=0.5  ad=18.56  as=18.56  pd=129.16  ps=129.16
 
 * Stage 6 drives only the flash comparators, so its loop keeps about 9 degrees more
