@@ -3,15 +3,15 @@
 * ==============================================================================
 .subckt mdac vdda vssa inp inn vgp vgn outp outn vrefp vrefn vcm ps psb pa pab
 + sp spb sz szb sn snb
-+ params: wc=15.7 wn=12 wp=24 wr=8 wb=20 wbc=12
++ params: wcs=15.7 wcf=15.7 wn=12 wp=24 wr=8 wb=20 wbc=12
 
 * ------------------------------------------------------------------------------
 * Capacitors, top plate (c0) on the virtual ground
 * ------------------------------------------------------------------------------
-xcsp  vgp  bsp  sky130_fd_pr__cap_mim_m3_1  w={wc}  l={wc}   $ 15.7 um: 0.5 pF, 9.9 um: 0.2 pF
-xcfp  vgp  bfp  sky130_fd_pr__cap_mim_m3_1  w={wc}  l={wc}
-xcsn  vgn  bsn  sky130_fd_pr__cap_mim_m3_1  w={wc}  l={wc}
-xcfn  vgn  bfn  sky130_fd_pr__cap_mim_m3_1  w={wc}  l={wc}
+xcsp  vgp  bsp  sky130_fd_pr__cap_mim_m3_1  w={wcs}  l={wcs}   $ 15.7 um: 0.5 pF, 9.9 um: 0.2 pF
+xcfp  vgp  bfp  sky130_fd_pr__cap_mim_m3_1  w={wcf}  l={wcf}   $ Cs = Cf for a gain of two
+xcsn  vgn  bsn  sky130_fd_pr__cap_mim_m3_1  w={wcs}  l={wcs}
+xcfn  vgn  bfn  sky130_fd_pr__cap_mim_m3_1  w={wcf}  l={wcf}
 
 * ------------------------------------------------------------------------------
 * Sampling, both bottom plates to the input while ps
@@ -50,9 +50,9 @@ xmdn4  bsn  szb  vcm    vdda  sky130_fd_pr__pfet_01v8_lvt  w={wp}  l=0.35  ad={w
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-cwsp  bsp  vssa  {wc*0.4e-15}
-cwfp  bfp  vssa  {wc*0.4e-15}
-cwsn  bsn  vssa  {wc*0.4e-15}
-cwfn  bfn  vssa  {wc*0.4e-15}
+cwsp  bsp  vssa  {wcs*0.4e-15}
+cwfp  bfp  vssa  {wcf*0.4e-15}
+cwsn  bsn  vssa  {wcs*0.4e-15}
+cwfn  bfn  vssa  {wcf*0.4e-15}
 
 .ends mdac

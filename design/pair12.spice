@@ -8,13 +8,13 @@
 * Stage 1, samples the input in p1
 * ------------------------------------------------------------------------------
 xmdac1  vdda vssa inp inn vg1p vg1n outp outn vrefp vrefn vcm p1 p1b p2 p2b
-+       sp1 spb1 sz1 szb1 sn1 snb1  mdac  wc=15.7
++       sp1 spb1 sz1 szb1 sn1 snb1  mdac  wcs=15.7  wcf=15.7
 
 * ------------------------------------------------------------------------------
 * Stage 2, samples the stage-1 residue in p2
 * ------------------------------------------------------------------------------
 xmdac2  vdda vssa outp outn vg2p vg2n outp outn vrefp vrefn vcm p2 p2b p1 p1b
-+       sp2 spb2 sz2 szb2 sn2 snb2  mdac  wc=15.7
++       sp2 spb2 sz2 szb2 sn2 snb2  mdac  wcs=15.7  wcf=15.7
 
 * ------------------------------------------------------------------------------
 * Front amplifier, A on stage 1 and B on stage 2

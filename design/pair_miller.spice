@@ -8,13 +8,13 @@
 * Odd stage, samples the pair input in p1
 * ------------------------------------------------------------------------------
 xmdacodd   vdda vssa inp inn vgoddp vgoddn outp outn vrefp vrefn vcm p1 p1b p2 p2b
-+          spodd spbodd szodd szbodd snodd snbodd  mdac  wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
++          spodd spbodd szodd szbodd snodd snbodd  mdac  wcs=9.9  wcf=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
 
 * ------------------------------------------------------------------------------
 * Even stage, samples the odd residue in p2
 * ------------------------------------------------------------------------------
 xmdaceven  vdda vssa outp outn vgevenp vgevenn outp outn vrefp vrefn vcm p2 p2b p1 p1b
-+          speven spbeven szeven szbeven sneven snbeven  mdac  wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
++          speven spbeven szeven szbeven sneven snbeven  mdac  wcs=9.9  wcf=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
 
 * ------------------------------------------------------------------------------
 * Shared amplifier

@@ -69,8 +69,8 @@ rinn    inn_s  inn  50
 * Stages 1 and 2 around the front amplifier
 * ------------------------------------------------------------------------------
 * DAC switches at midscale: vcm on Cs during the stage's amplify phase
-xmdac1  vdda 0 inp  inn  vg1p vg1n outp outn vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wc=15.7
-xmdac2  vdda 0 outp outn vg2p vg2n outp outn vrefp vrefn vcm p2 p2b p1 p1b 0 vdda p1 p1b 0 vdda  mdac  wc=15.7
+xmdac1  vdda 0 inp  inn  vg1p vg1n outp outn vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wcs=15.7  wcf=15.7
+xmdac2  vdda 0 outp outn vg2p vg2n outp outn vrefp vrefn vcm p2 p2b p1 p1b 0 vdda p1 p1b 0 vdda  mdac  wcs=15.7  wcf=15.7
 xamp    vdda_amp 0 vg1p vg1n vg2p vg2n outp outn vcm ibfa pd p1 p1b p1e p1eb p2 p2b p2e p2eb  front_amp
 xcmp12h vdda 0 inp inn outp outn t10 t08 p1 p2 0 vbncmp pd c12hp c12hn  comparator
 xcmp12l vdda 0 inp inn outp outn t08 t10 p1 p2 0 vbncmp pd c12lp c12ln  comparator
@@ -84,8 +84,8 @@ cw12on   outn  0  40f
 * ------------------------------------------------------------------------------
 * Stages 3 and 4
 * ------------------------------------------------------------------------------
-xmdac3  vdda 0 outp  outn  vg3p vg3n out34p out34n vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
-xmdac4  vdda 0 out34p out34n vg4p vg4n out34p out34n vrefp vrefn vcm p2 p2b p1 p1b 0 vdda p1 p1b 0 vdda  mdac  wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
+xmdac3  vdda 0 outp  outn  vg3p vg3n out34p out34n vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wcs=9.9  wcf=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
+xmdac4  vdda 0 out34p out34n vg4p vg4n out34p out34n vrefp vrefn vcm p2 p2b p1 p1b 0 vdda p1 p1b 0 vdda  mdac  wcs=9.9  wcf=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
 xmil34  vdda_m34 0 vg3p vg3n vg4p vg4n out34p out34n vcm ibm34 pd p1 p1b p1e p1eb p2 p2b p2e p2eb  miller_amp
 xcmp34h vdda 0 outp outn out34p out34n t10 t08 p1 p2 0 vbncmp pd c34hp c34hn  comparator
 xcmp34l vdda 0 outp outn out34p out34n t08 t10 p1 p2 0 vbncmp pd c34lp c34ln  comparator
@@ -99,8 +99,8 @@ cw34on   out34n  0  30f
 * ------------------------------------------------------------------------------
 * Stages 5 and 6, flash
 * ------------------------------------------------------------------------------
-xmdac5  vdda 0 out34p out34n vg5p vg5n out56p out56n vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
-xmdac6  vdda 0 out56p out56n vg6p vg6n out56p out56n vrefp vrefn vcm p2 p2b p1 p1b 0 vdda p1 p1b 0 vdda  mdac  wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
+xmdac5  vdda 0 out34p out34n vg5p vg5n out56p out56n vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wcs=9.9  wcf=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
+xmdac6  vdda 0 out56p out56n vg6p vg6n out56p out56n vrefp vrefn vcm p2 p2b p1 p1b 0 vdda p1 p1b 0 vdda  mdac  wcs=9.9  wcf=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
 xmil56  vdda_m56 0 vg5p vg5n vg6p vg6n out56p out56n vcm ibm56 pd p1 p1b p1e p1eb p2 p2b p2e p2eb  miller_amp
 xcmp56h vdda 0 out34p out34n out56p out56n t10 t08 p1 p2 0 vbncmp pd c56hp c56hn  comparator
 xcmp56l vdda 0 out34p out34n out56p out56n t08 t10 p1 p2 0 vbncmp pd c56lp c56ln  comparator

@@ -27,7 +27,7 @@ SLEW       = 20e-9             # the stage-2 residue moves to its next level ove
 LAG        = 5e-9              # and starts once the phases have swapped
 HOLD_OP    = 1e-4              # S, helper conductance on the top plates in the operating point
 HOLD_TRAN  = 1e-11             # S, the same helper once the transient runs
-MDAC_SIZES = "wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8"
+MDAC_SIZES = "wcs=9.9  wcf=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8"
 TOP_SWITCH = "sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58"
 
 # Converter inputs of the samples, one a period. After one in-range sample, +0.9 V then -0.9 V

@@ -178,9 +178,9 @@ xd56  ibm56  ibm56  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=10  l=1  nf=2  ad
 * ------------------------------------------------------------------------------
 * The amplifier has a supply of its own, so that its current can be read.
 xmdac1  vdda 0 inp  inn  vg1p vg1n outp outn vrefp vrefn vcm p1 p1b p2 p2b
-+       sp1 spb1 sz1 szb1 sn1 snb1  mdac  wc=15.7
++       sp1 spb1 sz1 szb1 sn1 snb1  mdac  wcs=15.7  wcf=15.7
 xmdac2  vdda 0 outp outn vg2p vg2n outp outn vrefp vrefn vcm p2 p2b p1 p1b
-+       sp2 spb2 sz2 szb2 sn2 snb2  mdac  wc=15.7
++       sp2 spb2 sz2 szb2 sn2 snb2  mdac  wcs=15.7  wcf=15.7
 xamp    vdda_amp 0 vg1p vg1n vg2p vg2n outp outn vcm ibfa pd p1 p1b p1e p1eb p2 p2b p2e p2eb  front_amp
 xcmphi  vdda 0 inp inn outp outn t10 t08 p1 p2 st vbncmp pd hip hin  comparator
 xcmplo  vdda 0 inp inn outp outn t08 t10 p1 p2 st vbncmp pd lop lon  comparator
@@ -194,7 +194,7 @@ cw5  outp  0  40f
 cw6  outn  0  40f
 
 * stage 3 samples in p1, its top plates held as the Miller amplifier holds them
-xmdac3  vdda 0 outp outn vg3p vg3n vcm vcm vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
+xmdac3  vdda 0 outp outn vg3p vg3n vcm vcm vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wcs=9.9  wcf=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
 xm3p    vg3p  p1e  vg3_s  0  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xm3n    vg3n  p1e  vg3_s  0  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 

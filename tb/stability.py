@@ -85,9 +85,9 @@ vcopyb  copy_b    0  0
 vcopybb copy_bb   0  {vdd}
 
 xamp    vdda_amp 0 vg1p vg1n vg2p vg2n outp outn vcm ibfa pd p1 p1b p1e p1eb p2 p2b p2e p2eb  front_amp
-xmdac1  vdda 0 inp  inn  vg1p vg1n fb1p fb1n vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wc=15.7
-xmdac2  vdda 0 outp outn vg2p vg2n fb2p fb2n vrefp vrefn vcm p2 p2b p1 p1b 0 vdda p1 p1b 0 vdda  mdac  wc=15.7
-xmdac3  vdda 0 outp outn vg3p vg3n vcm  vcm  vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
+xmdac1  vdda 0 inp  inn  vg1p vg1n fb1p fb1n vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wcs=15.7  wcf=15.7
+xmdac2  vdda 0 outp outn vg2p vg2n fb2p fb2n vrefp vrefn vcm p2 p2b p1 p1b 0 vdda p1 p1b 0 vdda  mdac  wcs=15.7  wcf=15.7
+xmdac3  vdda 0 outp outn vg3p vg3n vcm  vcm  vrefp vrefn vcm p1 p1b p2 p2b 0 vdda p2 p2b 0 vdda  mdac  wcs=9.9  wcf=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
 xm3p    vg3p  p1e  vg3_s  0  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xm3n    vg3n  p1e  vg3_s  0  sky130_fd_pr__nfet_01v8_lvt  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 rh3p    vg3p  vg3_s  1e9

@@ -14,7 +14,7 @@ BOOST      = 0.85       # gate drive of a tracking bootstrapped switch, fraction
 WIRE_VG    = "5f"
 WIRE_OUT   = "30f"
 GAIN_HZ    = 100.0
-MDAC_SIZES = "wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8"
+MDAC_SIZES = "wcs=9.9  wcf=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8"
 TOP_SWITCH = "sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58"
 INPUT_CM   = 0.9        # V, common mode at a switch input, to turn an idle gate off
 START      = "p2"       # phase that amplifies while the part is trimmed

@@ -73,7 +73,7 @@ voutn   outn    0  pwl(0 1.3 50n  1.3 51n  1.1 250n 1.1 251n 0.9 450n 0.9 451n 0
 * ------------------------------------------------------------------------------
 xstage1 vdda  0 inp inn top top outp outn vrefp vrefn vcm p1 p1b p2 p2b sp spb sz szb sn snb  mdac
 xstage3 vdda  0 inp inn top top outp outn vrefp vrefn vcm p1 p1b p2 p2b sp spb sz szb sn snb  mdac
-+       wc=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
++       wcs=9.9  wcf=9.9  wn=3  wp=6  wr=4  wb=8  wbc=8
 itest1sp  xstage1.bsp  0  {test}
 itest1fp  xstage1.bfp  0  {test}
 itest1sn  xstage1.bsn  0  {test}
