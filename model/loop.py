@@ -23,9 +23,9 @@ def set_ac(session, pairs, magnitude):
         session.command(f"alter @{source}[acphase] = {phase:g}")
 
 
-def run_ac(session, pairs, expressions):
+def run_ac(session, pairs, expressions, sweep=SWEEP):
     set_ac(session, pairs, 0.5)
-    session.command(f"ac {SWEEP}")
+    session.command(f"ac {sweep}")
     values = [complex_vector(session, expression) for expression in expressions]
     frequency = complex_vector(session, "frequency").real
     set_ac(session, pairs, 0.0)
@@ -54,22 +54,27 @@ def margin(frequency, loop):
     return 180.0 + phase_at, crossing
 
 
-def open_loop_gain(session, pairs, outputs, inputs):
+def open_loop_gain(session, pairs, outputs, inputs, frequency=GAIN_HZ):
     """Differential gain from the top plates to the outputs at one frequency, in dB."""
     set_ac(session, pairs, 0.5)
-    session.command(f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}")
+    session.command(f"ac lin 1 {frequency:g} {frequency:g}")
     gain = complex_vector(session, f"(v({outputs[0]}) - v({outputs[1]})) / (v({inputs[0]}) - v({inputs[1]}))")
     set_ac(session, pairs, 0.0)
     return 20 * np.log10(abs(gain[-1]))
 
 
-def tian(session, voltage, current, near, far):
+def tian(session, voltage, current, near, far, sweep=SWEEP):
     """Differential loop gain at a break: voltage sources between far (loop) and near (driver)."""
-    frequency, (v_near, v_far) = run_ac(session, voltage, (f"v({near[0]}) - v({near[1]})", f"v({far[0]}) - v({far[1]})"))
-    loop_voltage = -v_near / v_far
-    _, (returned,) = run_ac(session, current, (f"i({voltage[0][0]}) - i({voltage[1][0]})",))
+    frequency, (v_near, v_far) = run_ac(session, voltage, (f"v({near[0]}) - v({near[1]})", f"v({far[0]}) - v({far[1]})"),
+                                        sweep)
+    _, (returned,) = run_ac(session, current, (f"i({voltage[0][0]}) - i({voltage[1][0]})",), sweep)
+    return frequency, tian_combined(-v_near / v_far, returned)
+
+
+def tian_combined(loop_voltage, returned):
+    """Loop gain from the voltage break's ratio and the fraction of the injected current returned."""
     loop_current = returned / (1 - returned)
-    return frequency, (loop_voltage * loop_current - 1) / (loop_voltage + loop_current + 2)
+    return (loop_voltage * loop_current - 1) / (loop_voltage + loop_current + 2)
 
 
 def blackman(session, injection, nodes, kill):
