@@ -4,9 +4,9 @@
 CORNER ?= tt
 CONFIG := signoff/drumlin.toml
 SIM    := signoff sim $(CONFIG)
-BENCHES := settling stability noise startup trim comparator clockgen switches overrange
+BENCHES := model settling stability noise startup trim comparator clockgen switches overrange
 
-.PHONY: all test test-schematic signoff pending crossings logic converter $(BENCHES)
+.PHONY: all test test-schematic signoff pending crossings logic converter plots $(BENCHES)
 
 all: test
 
@@ -58,7 +58,14 @@ pending:
 CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_cold_low_rc,ff_hot_high_rc
 JOBS      ?= 3
 crossings:
-	signoff sim runs/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+	signoff sim runs/crossings.toml $(filter-out model,$(BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# ------------------------------------------------------------------------------
+# Plots of the model spectrum and the record's codes, from a sign-off run's logs
+# ------------------------------------------------------------------------------
+RUN ?= build/signoff/drumlin/spec
+plots:
+	python3 doc/plots.py --model $(RUN)/model/tt/command.log --converter $(RUN)/converter/tt/command.log
 
 build:
 	mkdir -p build
