@@ -20,7 +20,7 @@ from tb.startup import SUPPLIES as BIAS_SUPPLIES, deck_text as bias_deck
 # Each pair sees the same two samples in both runs except for the sign of the first. The
 # first p1 is short, since the first sample is already on the input at the operating point.
 FIRST       = 0.775     # V differential, sign set by the run
-SECOND      = 0.15      # V differential, digit 1
+SECOND      = 0.1       # V differential, digit 1, 100 mV from either trip
 RAMP        = 50e-9     # from the first sample to the second, from the start of the first full p2
 BEFORE      = 1e-9      # outputs are read this long before the fall of p1 or p2
 LEAST_SWING = 1.0       # V, smallest difference of the previous outputs that gives a figure
