@@ -11,9 +11,10 @@ import sys
 
 import numpy as np
 
-from model import measure, trim
+from model import measure, pipeline, trim
 from model.bench import REFERENCE_SOURCES, ROOT, TRIM_SUPPLY, TRIM_TEMP, Corner, figure, fail
 from model.spice import Session, SimulationError
+from tb.model import block_parameters
 
 # ------------------------------------------------------------------------------
 # Record
@@ -414,12 +415,76 @@ def power(data, start, stop):
     return measure.average_power(data["time"], pins, start, stop)
 
 
-def print_codes(instants, volts, codes):
-    """The record's codes beside the ideal quantizer's, one sample a line."""
-    print(f"{'sample':>6}  {'instant_us':>10}  {'input_mv':>8}  {'ideal':>5}  {'code':>5}  {'error':>5}", flush=True)
-    for index, (instant, volt, code, ideal) in enumerate(zip(instants, volts, codes, measure.ideal_code(volts))):
-        print(f"{index:>6}  {instant * 1e6:>10.4f}  {volt * 1e3:>8.1f}  {ideal:>5}  {code:>5}  {code - ideal:>+5}",
-              flush=True)
+def print_codes(instants, volts, codes, model=None):
+    """The record's codes beside the ideal quantizer's and the model's, one sample a line."""
+    model = [None] * len(codes) if model is None else list(model)
+    print(f"{'sample':>6}  {'instant_us':>10}  {'input_mv':>8}  {'ideal':>5}  {'code':>5}  {'error':>5}  {'model':>5}",
+          flush=True)
+    for index, (instant, volt, code, ideal, modelled) in enumerate(zip(instants, volts, codes,
+                                                                      measure.ideal_code(volts), model)):
+        shown = "-" if modelled is None else str(modelled)
+        print(f"{index:>6}  {instant * 1e6:>10.4f}  {volt * 1e3:>8.1f}  {ideal:>5}  {code:>5}  {code - ideal:>+5}"
+              f"  {shown:>5}", flush=True)
+
+
+# ------------------------------------------------------------------------------
+# Model at the record's sampling instants
+# ------------------------------------------------------------------------------
+# The record has no noise, so the model runs with its noise off and needs no noise parameters.
+MODEL_PARTS = ("memory", "gain", "trips")
+
+# Each group set ideal in turn shows which parameter moves the agreement.
+IDEAL_GROUPS = {
+    "capacitors": lambda name: (name.replace("_cf_", "_cs_"), None) if "_cf_" in name else None,
+    "gain":       lambda name: (name, 200.0) if name.endswith("gain_db") else None,
+    "memory":     lambda name: (name, 0.0) if name.endswith("_memory") else None,
+    "trips":      lambda name: (name, None) if "trip" in name else None,
+}
+NOMINAL_TRIPS = {"high": 200.0, "low": -200.0, "middle": 0.0}
+FLASH_TRIPS   = {"high": 400.0, "low": -400.0, "middle": 0.0}
+
+
+def ideal_group(figures, group):
+    """A copy of the figures with one group of parameters at its ideal value."""
+    changed = dict(figures)
+    for name in figures:
+        rule = IDEAL_GROUPS[group](name)
+        if rule is None:
+            continue
+        source, value = rule
+        if group == "capacitors":
+            changed[name] = figures[source]
+        elif group == "trips":
+            level = name.split("_trip_")[1].removesuffix("_mv")
+            changed[name] = (FLASH_TRIPS if name.startswith("flash") else NOMINAL_TRIPS)[level]
+        else:
+            changed[name] = value
+    return changed
+
+
+def model_run(figures, instants):
+    """Model codes, noise off, at the stage-1 instants of the sine from its first sample on."""
+    earlier = instants[0] - PERIOD * np.arange(1, SAMPLES + 1)[::-1]
+    times = np.concatenate([earlier[earlier > SINE_START], instants])
+    volts = AMPLITUDE * np.sin(2 * np.pi * F_IN * (times - SINE_START))
+    parameters = pipeline.Parameters.from_figures(figures)
+    return pipeline.convert(volts, parameters, noise=False)[-len(instants):]
+
+
+def model_agreement(corner, instants, codes):
+    """Model codes and their rms difference from the record's, in LSB; None in a mismatch sample."""
+    figures = block_parameters(corner, MODEL_PARTS)
+    for stage in range(1, 7):
+        figures[f"stage{stage}_noise_uv"] = 0.0
+    codes = np.asarray(codes)
+    try:
+        model = model_run(figures, instants)
+        for group in IDEAL_GROUPS:
+            other = model_run(ideal_group(figures, group), instants)
+            print(f"model with ideal {group}: rms {np.sqrt(np.mean((other - codes) ** 2)):.4f} LSB", flush=True)
+    except pipeline.ParameterError as error:
+        fail(str(error))
+    return model, float(np.sqrt(np.mean((model - codes) ** 2)))
 
 
 def cpu_seconds():
@@ -474,11 +539,20 @@ def main(argv=None):
     if failures:
         fail("; ".join(failures))
     volts = AMPLITUDE * np.sin(2 * np.pi * F_IN * (instants - SINE_START))
-    print_codes(instants, volts, codes)
+    # The model's parameters come from runs at this corner, about four CPU-minutes. The model_agreement
+    # row has no mismatch samples, so a sample skips them and prints no model_rms_lsb.
+    model, model_rms = None, None
+    if corner.seed:
+        print(f"mismatch sample {corner.seed}: model parameters not run, no model_rms_lsb", flush=True)
+    else:
+        model, model_rms = model_agreement(corner, instants, codes)
+    print_codes(instants, volts, codes, model)
     figure("valid_rise_cycles", rise_cycles)
     for name, value in extra.items():
         figure(name, value)
     figure("code_error_lsb", measure.code_error(codes, volts), "LSB")
+    if model_rms is not None:
+        figure("model_rms_lsb", model_rms, "LSB, model with noise off against the transistors")
     figure("power_mw", power(data, instants[0], instants[-1]) * 1e3, "mW")
     figure("cpu_s", cpu_seconds(), "s")
 
