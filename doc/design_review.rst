@@ -226,6 +226,21 @@ best figure.
        that the lookup reads the same values as the instance names on the schematic.
      - tests/test_devices.py and tests/test_devices_schematic.py; trim, noise and settling at
        every corner
+   * - R28
+     - A model whose capacitor ratio or gain is typed in passes enob even with a capacitor
+       drawn one size too large, so the fault that must move a model figure goes unseen.
+     - high
+     - Every model parameter comes from a simulation of the blocks at the same corner, the
+       capacitors as the simulator holds them.
+     - model bench at every corner; planted fault stage1_cf_one_size_larger caught by enob
+   * - R31
+     - The MDAC's four capacitors shared one size, set in the stage-pair netlists that the
+       sign-off's cell netlist does not hold, so a model reading that netlist saw 0.5 pF in
+       every stage and no mismatch draw, and a Cf one size larger could not be written.
+     - high
+     - mdac takes separate sizes wcs and wcf. The model's memory runs include the stage-pair
+       netlists and read each capacitor from the simulator.
+     - model bench (capacitor figures of every stage); the planted fault
    * - R33
      - The CPU of the later parts (model, drawn core, flow, planted faults) adds up past a
        2-core CI.
@@ -233,6 +248,12 @@ best figure.
      - One ceiling for every issue, the whole sign-off with its planted faults within
        200 CPU-minutes.
      - sign-off CPU recorded in runs/converter_cpu.md at each issue's end
+   * - R34
+     - A 64-sample ideal sine cannot give the textbook SNR within 0.1 dB, since its
+       quantization error moves with the phase.
+     - medium
+     - The ideal test uses a 4096-point record within 0.3 dB.
+     - tests/test_pipeline.py and tests/test_spectrum.py
 
 2 Covering runs
 ---------------
@@ -271,7 +292,9 @@ signoff/pending.
    * - R5
      - aperture_ns 4.43, 5.00 and 3.82 ns, spread over the three input levels at most 0.021 ns
        (own row aperture_spread met); with the instant at the p1e edge less that delay the code
-       error is 0, 0 and 1 LSB.
+       error is 0, 0 and 1 LSB. The converter bench runs the model, noise off, at the same
+       instants (model_rms_lsb 0 LSB in a converter run at tt with the bench of commit 81c7227 and the
+       memory runs of commit 07dcd27).
      - covered
    * - R6
      - Trip errors 0.57, 1.86 and 1.69 mV (stages and flash), decision 3.26, 3.34 and 3.22 ns,
@@ -374,3 +397,16 @@ signoff/pending.
        200, so it would take about two hours on 2 cores. The six converter runs take 200 of
        them, and the faults check took 139 s of wall time.
      - open, listed (converter_cpu)
+
+   * - R28
+     - Model bench runs of commits 07dcd27 and e7d9f82: enob 7.78, 7.79 and 7.77 bits, sfdr
+       67.9, 67.8 and 67.1 dBc. With stage 1's Cf drawn one size larger (0.609 pF read against
+       0.502 pF) the model gives 4.50 bits at tt.
+     - covered
+   * - R31
+     - Capacitors as held: 0.502 and 0.202 pF (tt), 0.567 and 0.230 pF (ss_cold), 0.442 and
+       0.176 pF (ff_hot) in stages 1-2 and 3-6; the fault's Cf reads 0.609 pF.
+     - fixed
+   * - R34
+     - The ideal 4096-point record gives SNR 48.75 dB against 48.92 dB, and ENOB 7.81 bits.
+     - fixed

@@ -361,3 +361,44 @@ still open. The bench and corner that showed it are named.
 5.9 Crossover raised by less degeneration
    Lower degeneration raised the effective gm, and pm_stage1 fell to 58.7 deg at a 49 MHz
    crossover. The Miller capacitors are 13.5 um square, which gives 40.7 MHz and 70 deg at tt.
+
+6 Model bench
+-------------
+
+6.1 Loop gain read high at 10 Hz
+   The loop gain of stage 1 read 2.5 dB high at 10 Hz in the model's gain runs (tt), because
+   the 1e12 H helpers that tie the front amplifier's top plates to its preamplifier outputs close
+   a loop of their own below about 100 Hz. Both gains are now read at 1 kHz, and the dominant
+   pole near 1 kHz is taken out as 1/Re(1/A). From 300 Hz to 3 kHz the figures agree within
+   0.002 dB at tt and ff_hot.
+
+6.2 Stage 1 sampled nothing after an operating point
+   At ss_cold the memory runs first started in p1, as the settling bench does, and stage 1 took
+   no sample in that first p1, since its bootstrap capacitors are empty at the operating point.
+   The stage-1 residue came out with the wrong sign and the run failed its swing check. The runs
+   now open with 10 ns of p2 and a 30 ns p1 before the full phases, with helpers on the
+   top plates and comparator inputs that float in the operating point.
+
+6.3 Stage-1 comparator decided high 50 mV below its trip at ff_hot
+   In the memory runs at ff_hot the stage-1 high comparator decided high for a 0.15 V input
+   that followed a +0.775 V sample in one of the two runs, though its trip point lies at
+   +0.2 V within 0.1 mV in the comparator bench. The redundancy absorbs such an error, and the
+   converter's codes at ff_hot stay within 1 LSB, but a comparator that keeps a history is not
+   expected. The runs now use a second sample of 0.1 V, 100 mV from either trip, and the cause
+   is open (signoff/pending comparator_history_ff_hot).
+
+6.4 Memory runs over their CPU budget
+   The memory runs hold all three stage pairs with their comparators, decision latches and
+   next-stage loads, about 2,100 kit devices, and reading that netlist costs 50 to 70 CPU-s
+   before any simulation, because each kit MOS carries its own model bins. With two transients
+   the module takes 103 to 180 CPU-s and the model bench 4.2 to 6.0 CPU-minutes a corner, over
+   the 5 minutes asked at ss_cold (signoff/pending model_cpu). One deck read serves both
+   transients, and the trim runs on the bias block alone.
+
+6.5 Negative memory of the Miller pairs
+   The Miller pairs carry -0.36% to -0.78% of the previous output into the next residue (a
+   positive previous output lowers the residue by about 5 mV), and the front pair about 1e-5.
+   The sign was first refused by the model, which took the fraction to lie in [0, 1). An
+   underdamped loop that overshoots gives a negative fraction, so the model now takes (-1, 1).
+   The mechanism in the Miller amplifier is not traced. At stage 3 the 5 mV is about 0.2 LSB
+   referred to the input, and the model's ENOB holds 7.77 bits or more with it.
