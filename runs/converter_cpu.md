@@ -246,3 +246,24 @@ The whole run used 14,360 CPU-s (239 CPU-minutes) of user and system time, of wh
 converter runs took 12,050 s (201 CPU-minutes). Against the 200 CPU-minutes asked for the whole
 sign-off, the converter runs alone fill the budget, so CI would need about two hours on 2 cores.
 The open item converter_cpu in signoff/pending holds this.
+
+## 11 Sign-off with the model bench and its fault
+
+The whole `.ci/run` on a clean clone of commit 81c7227, with an empty HOME on this machine's 8
+cores, ended with exit 0 after 56.5 minutes of wall time and 344 CPU-minutes of user and system
+time (341.7 and 2.9). SIGNOFF PASS for crossings and SIGNOFF OPEN for drumlin, with both planted
+faults caught in 405 s. The table below gives the CPU time of each converter and model run, as
+the benches printed it.
+
+| Run | Converter CPU s | of it, model parameters | Model bench CPU s |
+|---|---|---|---|
+| tt | 2,656 | 155 | 336 |
+| ss_cold | 2,937 | 192 | 424 |
+| ff_hot | 2,583 | 153 | 401 |
+| tt, samples 1 to 3 | 2,485 to 2,520 | none | none |
+
+The converter runs took 41 to 49 CPU-minutes against 31 to 35 in the run of 119494f, although the
+record is unchanged and the parameter runs add only 2.5 to 3.2 minutes. Every core was busy in
+both runs, so the rest of the rise is not traced. The model bench run alone took 279, 361 and 253
+CPU-s at tt, ss_cold and ff_hot, against 336, 424 and 401 here.
+
