@@ -293,8 +293,7 @@ signoff/pending.
      - aperture_ns 4.43, 5.00 and 3.82 ns, spread over the three input levels at most 0.021 ns
        (own row aperture_spread met); with the instant at the p1e edge less that delay the code
        error is 0, 0 and 1 LSB. The converter bench runs the model, noise off, at the same
-       instants (model_rms_lsb 0 LSB in a converter run at tt with the bench of commit 81c7227 and the
-       memory runs of commit 07dcd27).
+       instants (model_rms_lsb 0, 0.22 and 0.18 LSB in the clean-clone CI run of commit 81c7227).
      - covered
    * - R6
      - Trip errors 0.57, 1.86 and 1.69 mV (stages and flash), decision 3.26, 3.34 and 3.22 ns,
@@ -401,7 +400,8 @@ signoff/pending.
    * - R28
      - Model bench runs of commits 07dcd27 and e7d9f82: enob 7.78, 7.79 and 7.77 bits, sfdr
        67.9, 67.8 and 67.1 dBc. With stage 1's Cf drawn one size larger (0.609 pF read against
-       0.502 pF) the model gives 4.50 bits at tt.
+       0.502 pF at tt) the model gives 4.50, 4.49 and 4.50 bits in the faults check of the
+       clean-clone CI run of commit 81c7227.
      - covered
    * - R31
      - Capacitors as held: 0.502 and 0.202 pF (tt), 0.567 and 0.230 pF (ss_cold), 0.442 and

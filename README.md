@@ -31,9 +31,10 @@ vrefp, vrefn --> ref_ladder --> comparator thresholds
 Every block is a transistor-level circuit on the SKY130 kit, and the whole converter converts on
 transistors at every corner. The table below gives the figures from the schematic, from the whole
 `.ci/run` on a clean clone of commit 119494f on 2026-12-23 (the sign-off of signoff/drumlin.toml
-and signoff/crossings.toml at tt, ss_cold and ff_hot, which took 39.8 minutes on 8 cores). The enob and sfdr
-figures come from the model, run by the model bench of commits 07dcd27 (tt, ss_cold) and e7d9f82
-(ff_hot) outside CI, and model_agreement from a converter run at tt with the bench of 81c7227.
+and signoff/crossings.toml at tt, ss_cold and ff_hot, which took 39.8 minutes on 8 cores). The enob, sfdr
+and model_agreement figures come from the whole `.ci/run` on a clean clone of commit 81c7227,
+which took 56.5 minutes and 344 CPU-minutes on 8 cores (runs/converter_cpu.md section 11); enob and
+sfdr are the model's.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot) | Bench |
 |---|---|---|---|
@@ -60,9 +61,9 @@ figures come from the model, run by the model bench of commits 07dcd27 (tt, ss_c
 | comparator decision (own row) | at most 5 ns | at most 3.34 ns | comparator |
 | clock gap, clock lead (own rows) | 1 ns, 0.5 ns | at least 1.72 and 1.91 ns | clockgen |
 | switch rows (own rows) | 320, 100, 1300, 640, 2600 ohm | met, stage-1 input at most 110 ohm | switches |
-| enob (model) | at least 7.3 bit | 7.78 / 7.79 / 7.77 bit | model |
-| sfdr (model, stretch) | at least 60 dB | 67.9 / 67.8 / 67.1 dBc | model |
-| model_agreement, tt | at most 0.5 LSB rms | 0 LSB | converter |
+| enob (model) | at least 7.3 bit | 7.78 / 7.79 / 7.77 bit; 4.50 / 4.49 / 4.50 with stage 1's Cf one size larger | model |
+| sfdr (model, stretch) | at least 60 dB | 67.9 / 67.5 / 67.1 dBc | model |
+| model_agreement | at most 0.5 LSB rms | 0 / 0.22 / 0.18 LSB | converter |
 
 Over 48 mismatch samples at tt the trimmed bias error has a mean plus three sigma of 4.65%
 (runs/bias_mismatch.md). The block benches at the five crossed corners meet their rows, with the
