@@ -539,7 +539,7 @@ def main(argv=None):
     if failures:
         fail("; ".join(failures))
     volts = AMPLITUDE * np.sin(2 * np.pi * F_IN * (instants - SINE_START))
-    # The model's parameters come from runs at this corner, about four CPU-minutes. The model_agreement
+    # The model's parameters come from runs at this corner, about three CPU-minutes. The model_agreement
     # row has no mismatch samples, so a sample skips them and prints no model_rms_lsb.
     model, model_rms = None, None
     if corner.seed:
