@@ -400,7 +400,7 @@ signoff/pending.
    * - R28
      - Model bench runs of commits 07dcd27 and e7d9f82: enob 7.78, 7.79 and 7.77 bits, sfdr
        67.9, 67.8 and 67.1 dBc. With stage 1's Cf drawn one size larger (0.609 pF read against
-       0.502 pF at tt) the model gives 4.50, 4.49 and 4.50 bits in the faults check of the
+       0.502 pF at tt) the model gives 4.50, 4.50 and 4.49 bits in the faults check of the
        clean-clone CI run of commit 81c7227.
      - covered
    * - R31

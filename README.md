@@ -61,7 +61,7 @@ sfdr are the model's.
 | comparator decision (own row) | at most 5 ns | at most 3.34 ns | comparator |
 | clock gap, clock lead (own rows) | 1 ns, 0.5 ns | at least 1.72 and 1.91 ns | clockgen |
 | switch rows (own rows) | 320, 100, 1300, 640, 2600 ohm | met, stage-1 input at most 110 ohm | switches |
-| enob (model) | at least 7.3 bit | 7.78 / 7.79 / 7.77 bit; 4.50 / 4.49 / 4.50 with stage 1's Cf one size larger | model |
+| enob (model) | at least 7.3 bit | 7.78 / 7.79 / 7.77 bit; 4.50 / 4.50 / 4.49 with stage 1's Cf one size larger | model |
 | sfdr (model, stretch) | at least 60 dB | 67.9 / 67.5 / 67.1 dBc | model |
 | model_agreement | at most 0.5 LSB rms | 0 / 0.22 / 0.18 LSB | converter |
 
