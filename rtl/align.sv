@@ -5,7 +5,8 @@
 
 module align #(
     parameter int WAKE_CYCLES = 32,
-    parameter int LATENCY     = 4
+    parameter int LATENCY     = 4,
+    parameter int SYNC_DEPTH  = 2
 ) (
     input  logic       clk,
     input  logic       pd,
@@ -17,14 +18,40 @@ module align #(
 );
 
   // ----------------------------------------------------------------------------
+  // Reset synchronisers, one per clock edge
+  // ----------------------------------------------------------------------------
+  // pd is asynchronous to clk. It resets at once, and its release reaches each edge domain
+  // through SYNC_DEPTH flops of that edge, so every register of a domain leaves reset on the
+  // same edge and the release meets recovery and removal.
+  logic [SYNC_DEPTH-1:0] sync_rise, sync_fall;
+  logic                  reset_rise, reset_fall;
+
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd)
+      sync_rise <= '1;
+    else
+      sync_rise <= {sync_rise[SYNC_DEPTH-2:0], 1'b0};
+  end
+
+  always_ff @(negedge clk or posedge pd) begin
+    if (pd)
+      sync_fall <= '1;
+    else
+      sync_fall <= {sync_fall[SYNC_DEPTH-2:0], 1'b0};
+  end
+
+  assign reset_rise = sync_rise[SYNC_DEPTH-1];
+  assign reset_fall = sync_fall[SYNC_DEPTH-1];
+
+  // ----------------------------------------------------------------------------
   // Odd stages and flash, rising edge
   // ----------------------------------------------------------------------------
   logic [1:0] digit1, digit1_d1, digit1_d2;
   logic [1:0] digit3, digit3_d1;
   logic [1:0] digit5;
 
-  always_ff @(posedge clk or posedge pd) begin
-    if (pd) begin
+  always_ff @(posedge clk or posedge reset_rise) begin
+    if (reset_rise) begin
       digit1    <= 2'd1;
       digit1_d1 <= 2'd1;
       digit1_d2 <= 2'd1;
@@ -50,8 +77,8 @@ module align #(
   logic [1:0] digit4, digit4_d1;
   logic [1:0] digit6;
 
-  always_ff @(negedge clk or posedge pd) begin
-    if (pd) begin
+  always_ff @(negedge clk or posedge reset_fall) begin
+    if (reset_fall) begin
       digit2    <= 2'd1;
       digit2_d1 <= 2'd1;
       digit2_d2 <= 2'd1;
@@ -92,8 +119,8 @@ module align #(
 
   logic [$clog2(WAKE+1)-1:0] wake;
 
-  always_ff @(posedge clk or posedge pd) begin
-    if (pd) begin
+  always_ff @(posedge clk or posedge reset_rise) begin
+    if (reset_rise) begin
       code  <= 8'd0;
       valid <= 1'b0;
       wake  <= '0;

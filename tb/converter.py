@@ -27,7 +27,8 @@ AMPLITUDE   = 0.8 * 10 ** (-0.5 / 20)            # V peak differential, -0.5 dBF
 PD_HIGH     = 0.4e-6
 WAKE_CYCLES = 32
 LATENCY     = 4                                  # rising edges from a sample's p1 to its code
-STOP        = PD_HIGH + (WAKE_CYCLES + LATENCY + SAMPLES + 1) * PERIOD
+SYNC_DEPTH  = 2                                  # pd release synchroniser of align.sv, rising edges
+STOP        = PD_HIGH + (SYNC_DEPTH + WAKE_CYCLES + LATENCY + SAMPLES + 1) * PERIOD
 SOURCE_OHMS = 50.0
 STEP        = 1e-9                               # tran TSTEP, which also caps the time step
 

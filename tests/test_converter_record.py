@@ -22,7 +22,7 @@ def sine(instants):
     return converter.AMPLITUDE * np.sin(2 * np.pi * converter.F_IN * (np.asarray(instants) - converter.SINE_START))
 
 
-def make_record(valid_from_cycle=36, valid_count=64, unknown_at=None, aperture=1e-9, flash_late=False, flash_top=3):
+def make_record(valid_from_cycle=converter.SYNC_DEPTH + converter.WAKE_CYCLES + converter.LATENCY, valid_count=64, unknown_at=None, aperture=1e-9, flash_late=False, flash_top=3):
     """A record as the bench saves it: clock, pd, p1e, st1, valid, code bits and flash bits."""
     time = np.arange(0, converter.STOP, 0.25e-9)
     clk_rise = np.arange(T / 4, converter.STOP, T)
