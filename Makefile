@@ -4,24 +4,23 @@
 CORNER ?= tt
 CONFIG := signoff/drumlin.toml
 SIM    := signoff sim $(CONFIG)
-BENCHES := model settling stability noise startup trim comparator clockgen switches overrange
+BENCHES := logic model settling stability noise startup trim comparator clockgen switches overrange
 
-.PHONY: all test test-schematic signoff pending crossings logic converter plots $(BENCHES)
+.PHONY: all test test-schematic signoff pending crossings rtl converter plots $(BENCHES)
 
 all: test
 
 # ------------------------------------------------------------------------------
 # Tests of the project's own measurements, trim procedure and logic
 # ------------------------------------------------------------------------------
-test: logic
+test: rtl
 	python3 -m pytest -q tests
 
 # net lookup against instance names on the schematic at tt, about a minute
 test-schematic:
 	python3 -m pytest -q -m schematic tests
 
-logic: | build
-
+rtl: | build
 	iverilog -g2012 -o build/align.vvp rtl/align.sv
 	yosys -q -p "read_slang rtl/align.sv; synth -top align"
 
@@ -58,7 +57,7 @@ pending:
 CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_cold_low_rc,ff_hot_high_rc
 JOBS      ?= 3
 crossings:
-	signoff sim runs/crossings.toml $(filter-out model,$(BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+	signoff sim runs/crossings.toml $(filter-out logic model,$(BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # ------------------------------------------------------------------------------
 # Plots of the model spectrum and the record's codes, from a sign-off run's logs
