@@ -64,7 +64,8 @@ crossings:
 # ------------------------------------------------------------------------------
 RUN ?= build/signoff/drumlin/spec
 plots:
-	python3 doc/plots.py --model $(RUN)/model/tt/command.log --converter $(RUN)/converter/tt/command.log
+	python3 doc/plots.py --model $(RUN)/model/tt/command.log --converter $(RUN)/converter/tt/command.log \
+	  --settling $(RUN)/settling/tt/settling_error.txt
 
 build:
 	mkdir -p build

@@ -93,7 +93,7 @@ best figure.
      - medium
      - pd stays high while the supplies ramp and for two cycles after.
      - startup bench (ramp with pd high, then release); converter bench fails on any unknown
-       code or valid
+       code or valid; logic bench's Icarus reset test (logic_reset, logic_power_down)
    * - R10
      - The record needs about 20.6 us and its CPU time was never measured.
      - medium
@@ -233,6 +233,15 @@ best figure.
      - Every model parameter comes from a simulation of the blocks at the same corner, the
        capacitors as the simulator holds them.
      - model bench at every corner; planted fault stage1_cf_one_size_larger caught by enob
+   * - R29
+     - pd is asynchronous to clk and cleared the registers of both clock edges. Released within
+       a register's recovery window, some registers would leave reset a cycle apart, so the
+       first codes misalign or the wake-up count is off by one.
+     - medium
+     - align.sv asserts its reset at once and releases it through two flops in each clock-edge
+       domain. The datasheet states the sequence.
+     - logic bench's reset test, pd released at eight phases around both edges (logic_wake);
+       the flow's recovery and removal checks (setup and hold slack rows)
    * - R31
      - The MDAC's four capacitors shared one size, set in the stage-pair netlists that the
        sign-off's cell netlist does not hold, so a model reading that netlist saw 0.5 pF in
@@ -241,6 +250,14 @@ best figure.
      - mdac takes separate sizes wcs and wcf. The model's memory runs include the stage-pair
        netlists and read each capacitor from the simulator.
      - model bench (capacitor figures of every stage); the planted fault
+   * - R32
+     - The synchroniser starts the wake-up count two edges later, so valid rises at edge 38 and
+       the record, which stopped 101 periods after pd, would hold 63 valid codes and fail every
+       converter row.
+     - high
+     - The record's length follows align.sv's wake-up count and synchroniser depth
+       (tb/converter.py SYNC_DEPTH), and the datasheet states the count of 38.
+     - converter bench at every corner; tests/test_converter_record.py with valid at edge 38
    * - R33
      - The CPU of the later parts (model, drawn core, flow, planted faults) adds up past a
        2-core CI.
@@ -312,7 +329,9 @@ signoff/pending.
      - covered
    * - R9
      - settle_us 2.45, 1.85 and 2.96 us after a ramp with pd high, pd current below 0.12 uA.
-     - covered; Icarus reset test not written
+       The Icarus reset test (tb/align_reset.sv, commit 540ecea) found no unknown output bit and
+       no nonzero code or high valid while pd was high, over eight releases.
+     - covered
    * - R10
      - Record checks tested. Whole runs took 31.0 to 34.9 CPU-minutes (1,863 s at ff_hot to
        2,092 s at ss_cold), so the 12-minute aim is missed by a factor of about three (R23).

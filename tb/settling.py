@@ -262,7 +262,7 @@ def run(session, corner, code, found):
     time = session.vector("time")
     residue = session.vector("outp") - session.vector("outn")
     sampled = session.vector("inp") - session.vector("inn")
-    results = {}
+    results, traces = {}, {}
     for name, k in STEPS.items():
         begin = k * PERIOD
         v_s = at(time, sampled, begin + P1_RISE + EDGE + HIGH - EARLY + EDGE / 2)
@@ -274,6 +274,8 @@ def run(session, corner, code, found):
         start = begin + P2_RISE + EDGE / 2
         stop = begin + P2_RISE + EDGE + HIGH - EARLY
         results[name] = settle(time, residue, start, stop, ideal)
+        window = (time >= start) & (time <= stop)
+        traces[name] = (time[window] - start, residue[window] - ideal)
 
     # margins: A amplifies at the end of p2, B at the end of p1
     amplify, autozero = [], []
@@ -291,7 +293,7 @@ def run(session, corner, code, found):
     for mode, margins in (("amplify", amplify), ("auto-zero", autozero)):
         print(f"lowest saturation margins, {mode}: "
               + ", ".join(f"{name} {value * 1e3:.0f} mV" for value, name in sorted(margins)[:3]))
-    return results, min(amplify), min(autozero), supply
+    return results, min(amplify), min(autozero), supply, traces
 
 
 # ------------------------------------------------------------------------------
@@ -306,10 +308,17 @@ def main():
         found = margin_devices(devices.Netlist.from_file(corner.netlist))
         session.load(deck)
         code, _ = trim_part(session, SUPPLIES, TRIMS, "vmon")
-        picked, margin_amplify, margin_autozero, supply = run(session, corner, code, found)
-        below, _, _, _ = run(session, corner, max(code - 1, 0), found)
+        picked, margin_amplify, margin_autozero, supply, traces = run(session, corner, code, found)
+        below = run(session, corner, max(code - 1, 0), found)[0]
     except (SimulationError, trim.TrimError, devices.DeviceError) as error:
         fail(str(error))
+
+    # residue error of each step for the datasheet's plot (doc/plots.py)
+    with open(corner.folder / "settling_error.txt", "w") as out:
+        out.write("# step time_ns error_mv, stage-1 residue less its ideal value from the p2 edge\n")
+        for name, (elapsed, error) in traces.items():
+            for t, e in zip(elapsed, error):
+                out.write(f"{name} {t * 1e9:.4f} {e * 1e3:.5f}\n")
 
     for name, (settle_time, end_error) in picked.items():
         print(f"step {name}: settle {settle_time * 1e9:.2f} ns, end error {end_error * 1e3:.3f} mV")
