@@ -43,7 +43,11 @@ def ramp_samples():
 
 def directed_samples():
     """Stage digits and flash codes set one by one: the all-low and all-high words, and every
-    digit of every stage against mid digits, with the flash at both ends."""
+    digit of every stage against mid digits, with the flash at both ends.
+
+    The all-low word sums to exactly 0 and the all-high word to exactly 255. No digits from
+    0 to 2 and flash code from 0 to 3 give a sum below 0 or above 255, so align.sv's clip
+    never acts on these inputs and these two words are its nearest cases."""
     rows = [([0] * 6, 0), ([2] * 6, 3), ([1] * 6, 0), ([1] * 6, 3)]
     for stage in range(pipeline.STAGES):
         for digit in (0, 2):
