@@ -4,9 +4,9 @@
 CORNER ?= tt
 CONFIG := signoff/drumlin.toml
 SIM    := signoff sim $(CONFIG)
-BENCHES := logic model settling stability noise startup trim comparator clockgen switches overrange
+BENCHES := logic flow model settling stability noise startup trim comparator clockgen switches overrange
 
-.PHONY: all test test-schematic signoff pending crossings rtl converter plots $(BENCHES)
+.PHONY: all test test-schematic signoff pending crossings rtl converter plots layout-plot $(BENCHES)
 
 all: test
 
@@ -57,7 +57,7 @@ pending:
 CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_cold_low_rc,ff_hot_high_rc
 JOBS      ?= 3
 crossings:
-	signoff sim runs/crossings.toml $(filter-out logic model,$(BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+	signoff sim runs/crossings.toml $(filter-out logic flow model,$(BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # ------------------------------------------------------------------------------
 # Plots of the model spectrum and the record's codes, from a sign-off run's logs
@@ -66,6 +66,11 @@ RUN ?= build/signoff/drumlin/spec
 plots:
 	python3 doc/plots.py --model $(RUN)/model/tt/command.log --converter $(RUN)/converter/tt/command.log \
 	  --settling $(RUN)/settling/tt/settling_error.txt
+
+# Routed correction logic from a flow run by hand (python3 -m tb.flow writes build/flow)
+ALIGN_GDS ?= build/flow/orfs/results/sky130hd/align/base/6_final.gds
+layout-plot:
+	$(PYTHON_EXE) doc/layout_plot.py $(ALIGN_GDS) doc/img/align_layout.png
 
 build:
 	mkdir -p build

@@ -94,8 +94,9 @@ the model bench at tt of commit 07dcd27 and the converter run at tt named above.
 ## 3 Tools
 
 The project needs the SKY130 kit under $PDK_ROOT, ngspice 45 with its shared library, Icarus
-Verilog with ngspice's ivlng co-simulation library, Yosys with read_slang, Python 3 with numpy and
-pytest, and `signoff`, the sign-off command. Only a run whose last line reads SIGNOFF PASS is
+Verilog with ngspice's ivlng co-simulation library, Yosys with read_slang, OpenROAD-flow-scripts
+under $FLOW_HOME with its sky130hd platform, Python 3 with numpy, matplotlib and pytest, and
+`signoff`, the sign-off command. Only a run whose last line reads SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## 4 Use
@@ -121,10 +122,11 @@ corner and ends in SIGNOFF OPEN while rows stand in signoff/pending, and CI runs
 | Folder | Contents |
 |---|---|
 | design/ | One subcircuit a file, and the netlists above them (pair12, pair_miller, adc_core) |
-| tb/ | Plain ngspice benches and the command benches (model and its parameter runs, settling, stability, trim, startup, converter) |
+| tb/ | Plain ngspice benches, the command benches (model and its parameter runs, settling, stability, trim, startup, converter, logic, flow) and the logic's testbenches |
 | model/ | Pipeline model and its spectrum figures, trim procedure, measurements and bench set-up |
-| rtl/ | align.sv, digit alignment, correction, output register and wake-up |
+| rtl/ | align.sv, digit alignment, correction, output register, wake-up and pd synchronisers |
+| flow/ | OpenROAD-flow-scripts configuration and timing constraints of align.sv |
 | signoff/ | Configurations, the copy of the locked limits, and the open items |
 | tests/ | Tests of the measurements, the device lookup, the trim procedure, the record checks and the bridged logic; planted faults in tests/faults |
-| doc/ | Design review table and design failure notes |
+| doc/ | Datasheet with its generated tables and plots, design review table and design failure notes |
 | runs/ | Records of runs made outside CI, each naming how it was made |
