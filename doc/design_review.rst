@@ -422,6 +422,17 @@ signoff/pending.
        0.502 pF at tt) the model gives 4.50, 4.50 and 4.49 bits in the faults check of the
        clean-clone CI run of commit 81c7227.
      - covered
+   * - R29
+     - The reset test released pd at eight instants around both clock edges and mid-phase, and
+       valid rose at the 38th rising edge after each (logic_wake). The flow bench on the files of commit
+       158df4f times the synchronisers' outputs as recovery and removal checks: recovery slack
+       196.7 and 198.5 ns, removal slack 1.17 and 0.39 ns at the slow and fast Liberty corners.
+     - fixed
+   * - R32
+     - The converter run at tt of commit 35a2124 (`make converter CORNER=tt`) saw valid rise
+       37.26 periods after pd fell, on the 38th rising edge, and read 64 valid codes with a code
+       error of 1 LSB.
+     - fixed
    * - R31
      - Capacitors as held: 0.502 and 0.202 pF (tt), 0.567 and 0.230 pF (ss_cold), 0.442 and
        0.176 pF (ff_hot) in stages 1-2 and 3-6; the fault's Cf reads 0.609 pF.

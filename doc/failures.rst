@@ -402,3 +402,19 @@ still open. The bench and corner that showed it are named.
    underdamped loop that overshoots gives a negative fraction, so the model now takes (-1, 1).
    The mechanism in the Miller amplifier is not traced. At stage 3 the 5 mV is about 0.2 LSB
    referred to the input, and the model's ENOB holds 7.77 bits or more with it.
+
+7 Correction logic and flow
+---------------------------
+
+7.1 Constraint check read only one of its checks
+   The flow bench first called check_setup with the unconstrained-endpoints flag alone, which
+   runs only that check, so pd without an input delay went unreported. The bench now calls
+   check_setup with no check flags and fails unless it returns clean. pd carries a 0 ns input
+   delay under its false path, which keeps the synchronisers' outputs timed by recovery and
+   removal.
+
+7.2 Tie cells against their neighbours
+   The synchronisers' shift-in constant became two conb_1 cells, placed against a dfstp_1 and
+   0.46 um from an inv_1, where the kit's npc.2 rule breaks in the layout. flow/padding.tcl
+   gives every conb_1 one free site on each side before each step that legalises, since the
+   database does not keep the padding.
