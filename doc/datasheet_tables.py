@@ -44,10 +44,10 @@ def number(value):
 
 def limit_of(row):
     if "min" in row and "max" in row:
-        return f"{number(row['min'])} to {number(row['max'])}"
+        return f"{row['min']:g} to {row['max']:g}"
     if "min" in row:
-        return f"min {number(row['min'])}"
-    return f"max {number(row['max'])}"
+        return f"min {row['min']:g}"
+    return f"max {row['max']:g}"
 
 
 def worst(row, values):
@@ -68,7 +68,8 @@ def characteristics(values_csv, run):
     lines = banner(run) + [
              f"The figures below come from the {run}. A figure marked model is the Python model's, with its",
              "parameters from block simulations at the same corner; schematic figures simulate every block as",
-             "transistors with estimated wire loads. Mismatch columns give the worst sample. Stretch rows gate nothing.",
+             "transistors with estimated wire loads. The logic and flow rows have no SPICE corner and stand under tt.",
+             "The mismatch column gives the worst sample. Stretch rows gate nothing.",
              "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Parameter", "     - Limit", "     - Unit",
              *[f"     - {corner}" for corner in CORNERS], "     - Mismatch", "     - Source"]
@@ -86,6 +87,10 @@ def characteristics(values_csv, run):
                 samples.append(value)
         if row["figure"].startswith("model."):
             source = "model"
+        elif row["figure"].startswith("logic."):
+            source = "RTL, Icarus"
+        elif row["figure"].startswith("flow."):
+            source = "routed logic"
         else:
             source = "extracted" if any(r["netlist"] == "extracted" for r in records) else "schematic"
         about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
