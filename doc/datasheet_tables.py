@@ -50,6 +50,10 @@ def limit_of(row):
     return f"max {row['max']:g}"
 
 
+def holds(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
 def worst(row, values):
     return min(values) if "min" in row and "max" not in row else max(values)
 
@@ -69,22 +73,28 @@ def characteristics(values_csv, run):
              f"The figures below come from the {run}. A figure marked model is the Python model's, with its",
              "parameters from block simulations at the same corner; schematic figures simulate every block as",
              "transistors with estimated wire loads. The logic and flow rows have no SPICE corner and stand under tt.",
-             "The mismatch column gives the worst sample. Stretch rows gate nothing.",
+             "The mismatch column gives the worst sample. Stretch rows gate nothing, and a row not met",
+             "stands open in section 8.",
              "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Parameter", "     - Limit", "     - Unit",
-             *[f"     - {corner}" for corner in CORNERS], "     - Mismatch", "     - Source"]
+             *[f"     - {corner}" for corner in CORNERS], "     - Mismatch", "     - Source", "     - Status"]
     for row in rows_of(CONFIG):
         records = values.get(row["name"])
         if not records:
             continue
-        by_corner = {}
-        samples = []
+        # "tt", "tt temp=105", "tt temp=27 vdd=1.71" or "tt sample 3": the worst of a corner's
+        # conditions, and mismatch samples apart
+        by_corner, samples = {}, []
         for record in records:
             value = float(record["value"])
-            if record["where"] in CORNERS:
-                by_corner[record["where"]] = value
-            else:
+            corner = record["where"].split()[0]
+            if "sample" in record["where"].split():
                 samples.append(value)
+            elif corner in CORNERS:
+                by_corner.setdefault(corner, []).append(value)
+            else:
+                raise SystemExit(f"{row['name']}: unknown place {record['where']!r} in {values_csv}")
+        by_corner = {corner: worst(row, found) for corner, found in by_corner.items()}
         if row["figure"].startswith("model."):
             source = "model"
         elif row["figure"].startswith("logic."):
@@ -96,7 +106,9 @@ def characteristics(values_csv, run):
         about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
         cells = [about, limit_of(row), row.get("unit", "")]
         cells += [number(by_corner[c]) if c in by_corner else "" for c in CORNERS]
-        cells += [f"{number(worst(row, samples))} ({len(samples)} samples)" if samples else "", source]
+        met = all(holds(row, value) for value in [*by_corner.values(), *samples])
+        cells += [f"{number(worst(row, samples))} ({len(samples)} samples)" if samples else "", source,
+                  "met" if met else "not met"]
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
     return "\n".join(lines) + "\n"

@@ -418,3 +418,14 @@ still open. The bench and corner that showed it are named.
    0.46 um from an inv_1, where the kit's npc.2 rule breaks in the layout. flow/padding.tcl
    gives every conb_1 one free site on each side before each step that legalises, since the
    database does not keep the padding.
+
+7.3 Flash bit resolved 5.05 ns after its strobe at ss_cold
+   With the record two cycles longer (R32), the converter run at ss_cold of commit 5b47f12 found
+   one cycle, at 6.75 us, in which the flash middle bit fell 5.0 to 5.5 ns after the strobe,
+   inside the window from 5 ns after the strobe to 3 ns after the capture edge that the own row
+   flash_hold holds. The stage-6 residue then sat at -0.09 mV against the comparator's trip of
+   +0.06 mV, so the latch regenerated from 0.15 mV. A regenerative latch takes longer the
+   smaller its input, so a fixed 5 ns start of the window cannot hold for every residue near a
+   flash trip. The bit settled about 94 ns before the capture edge, and the code error at
+   ss_cold stays at 1 LSB. The row stands open in signoff/pending (flash_hold) with this record,
+   and the circuit is unchanged.
