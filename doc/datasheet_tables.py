@@ -35,11 +35,11 @@ def rows_of(config):
 
 
 def number(value):
+    if value == int(value):
+        return str(int(value))
     if abs(value) >= 100:
         return f"{value:.0f}"
-    if abs(value) >= 10:
-        return f"{value:.1f}"
-    return f"{value:.3g}"
+    return f"{value:.4g}"
 
 
 def limit_of(row):
@@ -130,7 +130,8 @@ def timing(folder, run):
     """Converter figures at each corner: aperture delay and spread, valid's rise, trim code."""
     names = [("aperture_ns", "Aperture delay, stage-1 sampling instant before the fall of p1e", "ns"),
              ("aperture_spread_ns", "Change of the aperture delay from -0.5 to +0.5 V", "ns"),
-             ("valid_rise_cycles", "Rise of valid after the fall of pd", "cycles"),
+             ("valid_rise_cycles", "Rise of valid after the fall of pd, whose first rising edge came 0.25 cycle later",
+              "cycles"),
              ("trim_code", "Trim code picked by the procedure at 27 C and 1.8 V", "")]
     logs = {corner: log_figures(folder / "spec" / "converter" / corner / "command.log") for corner in CORNERS}
     lines = banner(run) + [f"The converter bench of the {run} measured the figures below.", "",

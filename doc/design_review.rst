@@ -429,9 +429,9 @@ signoff/pending.
        196.7 and 198.5 ns, removal slack 1.17 and 0.39 ns at the slow and fast Liberty corners.
      - fixed
    * - R32
-     - The converter run at tt of commit 35a2124 (`make converter CORNER=tt`) saw valid rise
-       37.26 periods after pd fell, on the 38th rising edge, and read 64 valid codes with a code
-       error of 1 LSB.
+     - In the clean-clone CI run of commit 036853e valid rose 37.26 periods after pd fell, on
+       the 38th rising edge, at tt, ss_cold and ff_hot and in the three mismatch samples, and
+       every record held 64 valid codes with a code error of 1 LSB.
      - fixed
    * - R31
      - Capacitors as held: 0.502 and 0.202 pF (tt), 0.567 and 0.230 pF (ss_cold), 0.442 and

@@ -29,21 +29,22 @@ vrefp, vrefn --> ref_ladder --> comparator thresholds
 ## 2 Results
 
 Every block is a transistor-level circuit on the SKY130 kit, and the whole converter converts on
-transistors at every corner. The table below gives the figures from the schematic, from the whole
-`.ci/run` on a clean clone of commit 119494f on 2026-12-23 (the sign-off of signoff/drumlin.toml
-and signoff/crossings.toml at tt, ss_cold and ff_hot, which took 39.8 minutes on 8 cores). The enob, sfdr
-and model_agreement figures come from the whole `.ci/run` on a clean clone of commit 81c7227,
-which took 56.5 minutes and 344 CPU-minutes on 8 cores (runs/converter_cpu.md section 11); enob and
-sfdr are the model's.
+transistors at every corner. The datasheet (doc/datasheet.rst) gives every row at every corner,
+with its limit and source, the timing, the trim procedure and the open items. The table below
+sums it up. Its figures come from the whole `.ci/run` on a clean clone of commit 036853e
+on 2026-12-23, which took 57.1 minutes and 340 CPU-minutes on 8 cores and ended in SIGNOFF
+PASS for crossings and SIGNOFF OPEN for drumlin; enob and sfdr are the model's, the logic rows come from Icarus and the slack
+rows from the routed logic, and every other figure from the schematic.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot) | Bench |
 |---|---|---|---|
-| code_error_tt | at most 1 LSB | 0 LSB | converter |
-| code_error | at most 2 LSB | 0 / 1 / 1 LSB | converter |
+| code_error_tt | at most 1 LSB | 1 LSB | converter |
+| code_error | at most 2 LSB | 1 / 1 / 1 LSB | converter |
 | code_error_mismatch, 3 samples at tt | at most 2 LSB | 1, 1, 1 LSB | converter |
 | power | at most 4.5 mW | 2.26 mW | converter |
-| aperture_spread (own row), aperture delay | 0.3 ns | 0.060 / 0.012 / 0.057 ns; delay 4.49 / 5.02 / 3.91 ns | converter |
-| flash_hold, flash_low, flash_high (own rows) | 0 moves, code 0, code 3 | met at every corner and sample | converter |
+| aperture_spread (own row), aperture delay | 0.3 ns | 0.016 / 0.067 / 0.067 ns; delay 4.50 / 5.05 / 3.93 ns | converter |
+| flash_hold (own row) | 0 moves | 0 / 1 / 0, open (doc/failures.rst 7.3) | converter |
+| flash_low, flash_high (own rows) | code 0, code 3 | met at every corner and sample | converter |
 | overrange_low, overrange_high (own rows) | code 0, code 255 | met at every corner and sample | converter |
 | overrange_recovery (own row) | at least 50 mV | 278 / 90 / 169 mV | overrange |
 | noise, at 105 C (estimate) | at most 350 uV | 304 / 284 / 327 uV | noise |
@@ -57,22 +58,30 @@ sfdr are the model's.
 | bias_trim, at 1.71 to 1.89 V | at most 5% | at most 2.48% (ff_hot, 1.89 V) | trim |
 | bias_trim_mismatch, 16 samples at tt | at most 5% | 2.77 % | trim |
 | bias_trim_crossed (own row) | at most 5% | met | trim, crossings |
-| comparator trip, stage and flash (own rows) | 150 mV, 100 mV | at most 2.44 and 1.86 mV | comparator |
+| comparator trip, stage and flash (own rows) | 150 mV, 100 mV | at most 2.44 and 1.85 mV | comparator |
 | comparator decision (own row) | at most 5 ns | at most 3.34 ns | comparator |
 | clock gap, clock lead (own rows) | 1 ns, 0.5 ns | at least 1.72 and 1.91 ns | clockgen |
 | switch rows (own rows) | 320, 100, 1300, 640, 2600 ohm | met, stage-1 input at most 110 ohm | switches |
-| enob (model) | at least 7.3 bit | 7.78 / 7.79 / 7.77 bit; 4.50 / 4.50 / 4.49 with stage 1's Cf one size larger | model |
+| enob (model) | at least 7.3 bit | 7.78 / 7.79 / 7.77 bit; 4.49 to 4.50 bit with stage 1's Cf one size larger | model |
 | sfdr (model, stretch) | at least 60 dB | 67.9 / 67.5 / 67.1 dBc | model |
-| model_agreement | at most 0.5 LSB rms | 0 / 0.22 / 0.18 LSB | converter |
+| model_agreement | at most 0.5 LSB rms | 0.13 / 0.25 / 0.18 LSB | converter |
+| logic_bench, logic_reset | 0 mismatches, 0 unknown bits | 0 of 2,629 codes, 0 | logic |
+| logic_wake, logic_power_down (own rows) | valid at edge 38, outputs cleared | met for 8 releases of pd | logic |
+| flow_violations | 0 | 0 | flow |
+| setup and hold slack, slow / fast Liberty corner, 5% derate | at least 0 ns | 73.1 and 0.49 / 77.6 and 0.11 ns | flow |
+
+The correction logic routes to 217 standard cells of 2,734 um2 on a 90 by 90 um die (8,100 um2)
+in the stock OpenROAD flow, whose figures the flow bench prints.
 
 Over 48 mismatch samples at tt the trimmed bias error has a mean plus three sigma of 4.65%
 (runs/bias_mismatch.md). The block benches at the five crossed corners meet their rows, with the
 lowest margins at ff_hot_low (57.0 degrees for stages 3 to 5) and 53.8 mV of saturation margin at
 ss_hot, but the Miller amplifiers' common-mode loop in stages 4 and 6 gives no margin at ss with
-low RC (runs/crossings.md, open). A converter run takes 31 to 35 CPU-minutes
-(runs/converter_cpu.md) against the 25 that the design review asked for, and the whole sign-off
-239 CPU-minutes. The supply currents at tt, against the budgets of the plan, are 487 uA for the
-front amplifier averaged over a period in the settling bench (450), 109 uA for each Miller
+low RC (runs/crossings.md, open). In the run named above a converter run took 43 to 50
+CPU-minutes against the 25 that the design review asked for, and the whole sign-off 340
+CPU-minutes (runs/converter_cpu.md section 13). The front amplifier draws 487 uA at tt averaged
+over a period in the settling bench, against 450 uA in the plan's budget. In the run of commit
+119494f the other supply currents at tt, against their budgets, were 109 uA for each Miller
 amplifier (150), 14 uA for each comparator (30), 17 uA for the clock generator (60) and 50 uA for
 the bias block (80).
 
@@ -85,7 +94,7 @@ loop gains, the memory of each pair from two transients, comparator trip points 
 estimate's parts), then converts a 4096-point coherent sine at 1.002 MHz and -1 dBFS. The
 converter bench runs the same parameter benches, except noise, and the model with its noise off at
 the record's sampling instants. The plots below are generated by `make plots` (doc/plots.py) from
-the model bench at tt of commit 07dcd27 and the converter run at tt named above.
+the model and converter benches at tt of the run named above.
 
 ![Model spectrum at tt](doc/img/model_spectrum.png)
 

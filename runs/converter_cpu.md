@@ -247,7 +247,7 @@ converter runs took 12,050 s (201 CPU-minutes). Against the 200 CPU-minutes aske
 sign-off, the converter runs alone fill the budget, so CI would need about two hours on 2 cores.
 The open item converter_cpu in signoff/pending holds this.
 
-## 11 Sign-off with the model bench and its fault
+## 12 Sign-off with the model bench and its fault
 
 The whole `.ci/run` on a clean clone of commit 81c7227, with an empty HOME on this machine's 8
 cores, ended with exit 0 after 56.5 minutes of wall time and 344 CPU-minutes of user and system
@@ -267,3 +267,34 @@ record is unchanged and the parameter runs add only 2.5 to 3.2 minutes. Every co
 both runs, so the rest of the rise is not traced. The model bench run alone took 279, 361 and 253
 CPU-s at tt, ss_cold and ff_hot, against 336, 424 and 401 here.
 
+
+## 13 Sign-off with the logic bench, the flow and the longer record
+
+The record is two periods longer since the pd synchroniser delays valid by two edges (R32). The
+whole `.ci/run` on a clean clone of commit 5b47f12, with an empty HOME on 8 cores, took 61.3
+minutes of wall time and 357 CPU-minutes (353.6 user, 3.3 system). It ended in SIGNOFF FAIL on
+flash_hold at ss_cold (doc/failures.rst 7.3), which then went into signoff/pending, and the
+faults check caught all three planted faults in 639 s. The table below gives the converter and
+model runs as the benches printed them.
+
+| Run | Converter CPU s | Model bench CPU s |
+|---|---|---|
+| tt | 2,770 | 369 |
+| ss_cold | 2,982 | 428 |
+| ff_hot | 2,557 | 311 |
+| tt, samples 1 to 3 | 2,583 to 2,657 | none |
+
+The converter runs took 16,150 CPU-s (269 CPU-minutes) in all, about 4% more than in section 12
+for a record 2% longer. The flow bench took about 2.6 CPU-minutes (154 CPU-s when run alone on
+the same files) and the logic bench about a second. The whole sign-off stays over the 200
+CPU-minutes asked (converter_cpu in signoff/pending).
+
+The run was repeated on a clean clone of commit 036853e, which adds that pending row and changes
+nothing that any bench reads. It passed its tests and ended in SIGNOFF PASS for crossings and
+SIGNOFF OPEN for drumlin after 57.1 minutes and 340 CPU-minutes (336.4 user, 3.1 system), with
+every row's figure equal to the first run's and the three faults caught in 558 s (stage 2's
+weight by logic_bench with 1,799 wrong codes, the Miller zero by pm_stage3 at 8.6 to 9.9 degrees,
+stage 1's Cf by enob at 4.49 to 4.50 bits). Its converter runs took 2,647, 2,813 and 2,518 CPU-s
+at tt, ss_cold and ff_hot and 2,406 to 2,510 in the samples (15,373 CPU-s, 256 CPU-minutes), and
+the model bench 352, 444 and 333 CPU-s. The CPU times of the same runs differ by up to 7%
+between the two sign-offs.
