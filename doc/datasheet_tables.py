@@ -147,7 +147,7 @@ def timing(folder, run):
 
 
 def open_items(run):
-    lines = banner(run) + ["The items below stood open in signoff/pending at that run, each with its reason.", "",
+    lines = banner(run) + ["The items below stand open in signoff/pending, each with its reason.", "",
                            ".. list-table::", "   :header-rows: 1", "   :widths: 25 75", "",
                            "   * - Item", "     - Reason"]
     for line in PENDING.read_text().splitlines():
