@@ -77,7 +77,7 @@ Over 48 mismatch samples at tt the trimmed bias error has a mean plus three sigm
 (runs/bias_mismatch.md). The block benches at the five crossed corners meet their rows, with the
 lowest margins at ff_hot_low (57.0 degrees for stages 3 to 5) and 53.8 mV of saturation margin at
 ss_hot, but the Miller amplifiers' common-mode loop in stages 4 and 6 gives no margin at ss with
-low RC (runs/crossings.md, open). In the run named above a converter run took 43 to 50
+low RC (runs/crossings.md, open). In the run named above a converter run took 40 to 47
 CPU-minutes against the 25 that the design review asked for, and the whole sign-off 340
 CPU-minutes (runs/converter_cpu.md section 13). The front amplifier draws 487 uA at tt averaged
 over a period in the settling bench, against 450 uA in the plan's budget. In the run of commit
