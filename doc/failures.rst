@@ -415,9 +415,10 @@ still open. The bench and corner that showed it are named.
 
 7.2 Tie cells against their neighbours
    The synchronisers' shift-in constant became two conb_1 cells, placed against a dfstp_1 and
-   0.46 um from an inv_1, where the kit's npc.2 rule breaks in the layout. flow/padding.tcl
-   gives every conb_1 one free site on each side before each step that legalises, since the
-   database does not keep the padding.
+   0.46 um from an inv_1. The sign-off tool's notes on sky130hd say that a conb_1 beside some
+   cells breaks npc.2; no DRC was run on the routed block here to see it. flow/padding.tcl gives
+   every conb_1 one free site on each side before each step that legalises, since the database
+   does not keep the padding, and the flow then left no logic cell within 1 um of either.
 
 7.3 Flash bit resolved 5.05 ns after its strobe at ss_cold
    With the record two cycles longer (R32), the converter run at ss_cold of commit 5b47f12 found
