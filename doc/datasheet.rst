@@ -158,12 +158,16 @@ The code of a sample is registered on the fourth rising edge after the rising ed
 its sampling phase, so the latency is 4 cycles, about 3.5 cycles after the sampling instant.
 
 pd asserts the reset of the correction logic at once: code goes to 0 and valid low while pd is
-high, and the analog blocks and the clock generator draw no current. The release of pd is
+high. The amplifiers, comparators, bias core and clock generator then draw only leakage, while
+the reference ladder keeps conducting between vrefp and vrefn and the iref current keeps flowing
+into the comparator bias diode that holds that pin. The release of pd is
 synchronised to clk by two flops for each clock edge, so every register leaves reset on the same
 edge wherever in the period pd falls. valid rises on the 38th rising edge after pd falls: 2 for the
 synchroniser, 32 wake-up cycles (6.4 us) that cover the start-up of the bias, and the 4-cycle
 latency. It then stays high while pd is low. pd must stay high while the supplies ramp and for two
-clock cycles after.
+clock cycles after. clk must run without a pause while pd is low. After clk has stopped with pd
+low, the first codes are wrong although valid stays high, so pd is raised before the clock stops
+and released after it runs again.
 
 .. include:: datasheet_timing.rst
 
