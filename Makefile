@@ -6,7 +6,7 @@ CONFIG := signoff/drumlin.toml
 SIM    := signoff sim $(CONFIG)
 BENCHES := logic flow model settling stability noise startup trim comparator clockgen switches overrange
 
-.PHONY: all test test-schematic signoff pending crossings rtl converter plots layout-plot $(BENCHES)
+.PHONY: all test test-schematic signoff pending crossings rtl converter converter-low-rc wake plots layout-plot $(BENCHES)
 
 all: test
 
@@ -47,6 +47,13 @@ $(BENCHES):
 signoff:
 	signoff run $(CONFIG)
 	signoff run signoff/crossings.toml
+	signoff run signoff/wake.toml
+
+# ------------------------------------------------------------------------------
+# Front amplifier common mode after pd falls, at one of the eight corners of signoff/wake.toml
+# ------------------------------------------------------------------------------
+wake:
+	signoff sim signoff/wake.toml wake --corner $(CORNER)
 
 pending:
 	@cat signoff/pending
@@ -58,6 +65,10 @@ CROSSINGS := ss_hot,ff_hot_low,ff_cold,ss_cold_low_rc,ff_hot_high_rc
 JOBS      ?= 3
 crossings:
 	signoff sim runs/crossings.toml $(filter-out logic flow model,$(BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# The converter at ss, 1.71 V, -40 C with low resistors and capacitors, about 85 CPU-minutes
+converter-low-rc:
+	signoff sim runs/crossings.toml converter --corner ss_cold_low_rc --samples 0 --out build/converter_low_rc
 
 # ------------------------------------------------------------------------------
 # Plots of the model spectrum and the record's codes, from a sign-off run's logs

@@ -271,6 +271,12 @@ best figure.
      - medium
      - The ideal test uses a 4096-point record within 0.3 dB.
      - tests/test_pipeline.py and tests/test_spectrum.py
+   * - R35
+     - After pd falls at ss_cold_low_rc the front amplifier's output common mode swings 0.42 to
+       1.33 V each cycle; at ff_hot it settles at 7.12 us, past the first valid code's sample.
+     - high
+     - none yet, open
+     - wake bench, wake_common_mode
 
 2 Covering runs
 ---------------

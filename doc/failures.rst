@@ -430,3 +430,28 @@ still open. The bench and corner that showed it are named.
    flash trip. The bit settled about 94 ns before the capture edge, and the code error at
    ss_cold stays at 1 LSB. The row stands open in signoff/pending (flash_hold) with this record,
    and the circuit is unchanged.
+
+8 Start after power-down
+------------------------
+
+8.1 Front amplifier common mode not up when valid rises
+   The converter bench ran only at tt, ss_cold and ff_hot, and the block benches start from an
+   operating point with pd low, so no bench followed the front amplifier from a pd release. The
+   wake bench (tb/wake.py) does: stage pair 1-2 with its real clock generator, trimmed bias and
+   ladder, loaded by stage 3, from an operating point with pd high, reading the output common
+   mode 3 ns before every clk edge. On the design of commit a7995eb the front amplifier's bias
+   reaches it about 3 us after pd falls (ibfa falls from the supply only then), and until that
+   moment load_gate stays near the supply and the outputs near 0 V. At ss_cold_low_rc the loop
+   then lands in a state that the wake bench still shows 10 us after pd falls: the common mode
+   climbs from 0.42 to 1.33 V during each p1 and falls back during each p2, while preamplifier
+   B's output common mode sits up to 100 mV below the replica gate when it drives the output
+   stage and A's 20 mV above it. The switched-capacitor loop holds only the mean of that
+   sawtooth, near 0.85 V, since its sense capacitors of about 0.16 pF face some 5 pF of load
+   gate. At ff_hot the common mode enters its 20 mV band 7.12 us after pd falls, past the 6.7 us
+   at which the first valid code can be sampled. The converter at ss_cold_low_rc (runs/crossings.md
+   section 3) converts its ramps inside this start, and gives an aperture spread of 5.18 ns. A
+   scratch run with an added ideal common-mode helper on load_gate from 3 to 6.4 us after pd
+   fell, 0.1 mS against 0.9 V, did not hold the common mode during p1 either (1.47 to 1.67 V
+   at the ends of p1 while it acted), and the sawtooth returned once it stopped. The cause is not yet traced further and the circuit is
+   unchanged; the case stands in signoff/pending (wake:spec:wake_common_mode and
+   converter_start_ss_cold_low_rc).

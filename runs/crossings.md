@@ -67,3 +67,41 @@ to print the loop gain, gave differential margins of 60.7 and 69.3 degrees for s
 common-mode loop gain of stages 4 and 6, which amplify in p1, lies between 0.72 and 0.79 from
 100 Hz to 1 GHz, with no unity crossing, where stages 3 and 5 show a low-frequency loop gain of
 9.6. The cause has not been traced, and the case stands in signoff/pending.
+
+## 3 Converter and front amplifier start at the crossings
+
+On 2026-12-24 the converter bench ran once at ss_cold_low_rc on the design of commit a7995eb:
+
+    signoff sim signoff/wake.toml converter --corner ss_cold_low_rc --samples 0
+
+with the converter row that runs/crossings.toml now holds (code_error_low_rc; `make
+converter-low-rc` runs the same bench from that file). Its record took 4,951 CPU-s and the whole
+run 5,678 CPU-s. It trimmed to code 1, valid rose 37.26 periods after pd fell, and it gave:
+
+| Figure | Value | Limit of the row at the main corners |
+|---|---|---|
+| code_error_lsb | 2 LSB (samples 8, 15, 40 and 47 of 64) | at most 2 |
+| aperture_spread_ns | 5.18 ns, delay 2.18 ns | at most 0.3 |
+| model_rms_lsb | 0.94 LSB | at most 0.5 |
+| flash_moves, flash_min, flash_max | 0, 0, 3 | 0, 0, 3 |
+| overrange_high_code, overrange_low_code | 255, 0 | 255, 0 |
+| power_mw | 2.24 mW | at most 4.5 (tt) |
+
+The aperture ramps, 18 to 23 cycles after pd falls, lie in the front amplifier's failed start
+(doc/failures.rst 8.1), so the delay that places the ideal quantizer's instants is wrong, and the
+code errors of 1 and 2 LSB run through the whole record. The first valid code was 1 LSB off.
+
+The wake bench ran at the three corners and the five crossings on the same design:
+
+    signoff sim signoff/wake.toml wake --corner tt,ss_cold,ff_hot,ss_hot,ff_hot_low,ff_cold,ss_cold_low_rc,ff_hot_high_rc -j 6 --samples 0
+
+| Corner | Trim code | Settled within 20 mV, us after pd | Final level, V | Spread over the last us, mV | CPU, s |
+|---|---|---|---|---|---|
+| tt | 7 | 4.32 | 0.862 | 25.4 | 312 |
+| ss_cold | 13 | 5.32 | 0.834 | 9.5 | 315 |
+| ff_hot | 1 | 7.12 | 0.845 | 13.0 | 297 |
+| ss_hot | 13 | 4.32 | 0.855 | 8.2 | 308 |
+| ff_hot_low | 1 | 5.62 | 0.841 | 3.9 | 288 |
+| ff_cold | 1 | 4.22 | 0.861 | 3.6 | 766 |
+| ss_cold_low_rc | 1 | not settled (10, the record) | 0.885, the mean of 0.42 and 1.33 | 926 | 256 |
+| ff_hot_high_rc | 13 | 4.12 | 0.848 | 4.7 | 248 |
