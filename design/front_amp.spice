@@ -200,12 +200,12 @@ xccn   zero_n  gate_n     sky130_fd_pr__cap_mim_m3_1  w=13.5                    
 * ------------------------------------------------------------------------------
 * Switched-capacitor common-mode feedback
 * ------------------------------------------------------------------------------
-xcmp  outp  load_gate  sky130_fd_pr__cap_mim_m3_1  w=8.6  l=8.6   $ CMFB sense, about a tenth of the stage load
-xcmn  outn  load_gate  sky130_fd_pr__cap_mim_m3_1  w=8.6  l=8.6
+xcmp  outp  load_gate  sky130_fd_pr__cap_mim_m3_1  w=12.2  l=12.2   $ CMFB sense, about a fifth of the stage load: at half this size the common mode fell into a cycle-long sawtooth after pd at ss_cold_low_rc
+xcmn  outn  load_gate  sky130_fd_pr__cap_mim_m3_1  w=12.2  l=12.2
 
 * refresh capacitors, set 1
-xcsp1   sense_p1  drive_1  sky130_fd_pr__cap_mim_m3_1  w=5   l=5   $ refresh capacitor, a third of the sense capacitor
-xcsn1   sense_n1  drive_1  sky130_fd_pr__cap_mim_m3_1  w=5   l=5
+xcsp1   sense_p1  drive_1  sky130_fd_pr__cap_mim_m3_1  w=7.1   l=7.1   $ refresh capacitor, a third of the sense capacitor
+xcsn1   sense_n1  drive_1  sky130_fd_pr__cap_mim_m3_1  w=7.1   l=7.1
 xmrnp1  sense_p1  p1       vcm                         vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ CMFB refresh switch at the smallest size
 xmrpp1  sense_p1  p1b      vcm                         vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmrnn1  sense_n1  p1       vcm                         vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
@@ -218,8 +218,8 @@ xmrd1   drive_1   p1b      load_reference              vdda  sky130_fd_pr__pfet_
 xmtd1   drive_1   p2b      load_gate                   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * refresh capacitors, set 2
-xcsp2   sense_p2  drive_2  sky130_fd_pr__cap_mim_m3_1  w=5   l=5
-xcsn2   sense_n2  drive_2  sky130_fd_pr__cap_mim_m3_1  w=5   l=5
+xcsp2   sense_p2  drive_2  sky130_fd_pr__cap_mim_m3_1  w=7.1   l=7.1
+xcsn2   sense_n2  drive_2  sky130_fd_pr__cap_mim_m3_1  w=7.1   l=7.1
 xmrnp2  sense_p2  p2       vcm                         vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xmrpp2  sense_p2  p2b      vcm                         vdda  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xmrnn2  sense_n2  p2       vcm                         vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58  ps=1.58

@@ -164,10 +164,9 @@ into the comparator bias diode that holds that pin. The release of pd is
 synchronised to clk by two flops for each clock edge, so every register leaves reset on the same
 edge wherever in the period pd falls. valid rises on the 38th rising edge after pd falls: 2 for the
 synchroniser, 32 wake-up cycles (6.4 us) that cover the start-up of the bias, and the 4-cycle
-latency. They do not yet cover the start of the front amplifier's output common mode at every
-corner: it settles 4.1 to 5.6 us after pd falls at tt, ss_cold and four crossed corners, 7.1 us at
-ff_hot, and not at all at ss, 1.71 V, -40 C with low resistors and capacitors (wake bench on the
-design of commit a7995eb; open items). valid then stays high while pd is low. pd must stay high
+latency. They also cover the start of the front amplifier's output common mode, which settles
+within 20 mV 3.2 to 5.6 us after pd falls at tt, ss_cold, ff_hot and the five crossed corners
+(wake bench, run by hand on the design of this release). valid then stays high while pd is low. pd must stay high
 while the supplies ramp and for two
 clock cycles after. clk must run without a pause while pd is low. After clk has stopped with pd
 low, the first codes are wrong although valid stays high, so pd is raised before the clock stops

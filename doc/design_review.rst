@@ -275,7 +275,7 @@ best figure.
      - After pd falls at ss_cold_low_rc the front amplifier's output common mode swings 0.42 to
        1.33 V each cycle; at ff_hot it settles at 7.12 us, past the first valid code's sample.
      - high
-     - none yet, open
+     - Common-mode sense and refresh capacitors of the front amplifier twice as large
      - wake bench, wake_common_mode
 
 2 Covering runs

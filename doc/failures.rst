@@ -452,6 +452,15 @@ still open. The bench and corner that showed it are named.
    section 3) converts its ramps inside this start, and gives an aperture spread of 5.18 ns. A
    scratch run with an added ideal common-mode helper on load_gate from 3 to 6.4 us after pd
    fell, 0.1 mS against 0.9 V, did not hold the common mode during p1 either (1.47 to 1.67 V
-   at the ends of p1 while it acted), and the sawtooth returned once it stopped. The cause is not yet traced further and the circuit is
-   unchanged; the case stands in signoff/pending (wake:spec:wake_common_mode and
-   converter_start_ss_cold_low_rc).
+   at the ends of p1 while it acted), and the sawtooth returned once it stopped. As far as
+   traced, the sawtooth lives on preamplifier B's input common mode, which moves when stage 2's
+   bottom plates leave a low sampled common mode, and on an output stage that drifts freely
+   within a phase. With the
+   sense capacitors at 12.2 um (0.30 pF) and the refresh capacitors at 7.1 um, twice the area
+   each, the switched-capacitor loop couples the output to load_gate twice as strongly and
+   refreshes twice the charge. The wake bench then settled within 20 mV by 5.62 us at
+   ss_cold_low_rc and by 3.22 to 4.92 us at the seven other corners, and the settling, stability
+   and noise benches at tt, ss_cold and ff_hot still met their rows, with pm_stage2 at ff_hot
+   down from 59.1 to 55.6 degrees (runs by hand on the mended design, runs/crossings.md
+   section 3). Four times the area settled by 5.52 us at ss_cold_low_rc and was not taken, since
+   it adds some 0.6 pF of load a side against 0.2 pF.

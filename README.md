@@ -29,10 +29,10 @@ vrefp, vrefn --> ref_ladder --> comparator thresholds
 ## 2 Results
 
 Every block is a transistor-level circuit on the SKY130 kit, and the whole converter converts on
-transistors at tt, ss_cold and ff_hot. After pd falls, the front amplifier's output common mode is
-not settled by the first valid code at ff_hot, and at ss, 1.71 V, -40 C with low resistors and
-capacitors it never settles, so the converter's start there is open (doc/failures.rst 8.1,
-signoff/pending). The datasheet (doc/datasheet.rst) gives every row at every corner,
+transistors at tt, ss_cold and ff_hot. After pd falls, the front amplifier's output common mode
+settles before the first valid code is sampled at those corners and at the five crossed corners;
+the converter record at ss, 1.71 V, -40 C with low resistors and capacitors is open
+(signoff/pending). The datasheet (doc/datasheet.rst) gives every row at every corner,
 with its limit and source, the timing, the trim procedure and the open items. The table below
 sums it up. Its figures come from the whole `.ci/run` on a clean clone of commit 036853e
 on 2026-12-23, which took 57.1 minutes and 340 CPU-minutes on 8 cores and ended in SIGNOFF
@@ -58,7 +58,7 @@ rows from the routed logic, and every other figure from the schematic.
 | pm_autozero | at least 55 deg | 83.3 / 83.3 / 82.8 deg | stability |
 | pm_common_mode | at least 45 deg | 53.4 / 62.8 / 58.8 deg | stability |
 | startup | at most 5 us | 2.45 / 1.85 / 2.96 us | startup |
-| wake_common_mode (own row), front amplifier common mode after pd falls | at most 6.7 us | 4.32 / 5.32 / 7.12 us, open; never at ss_cold_low_rc | wake, run of the design of a7995eb |
+| wake_common_mode (own row), front amplifier common mode after pd falls | at most 6.7 us | 4.62 / 4.92 / 4.32 us; at most 5.62 us over the crossings | wake, run by hand on this design |
 | bias_trim, at 1.71 to 1.89 V | at most 5% | at most 2.48% (ff_hot, 1.89 V) | trim |
 | bias_trim_mismatch, 16 samples at tt | at most 5% | 2.77 % | trim |
 | bias_trim_crossed (own row) | at most 5% | met | trim, crossings |

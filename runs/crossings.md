@@ -105,3 +105,27 @@ The wake bench ran at the three corners and the five crossings on the same desig
 | ff_cold | 1 | 4.22 | 0.861 | 3.6 | 766 |
 | ss_cold_low_rc | 1 | not settled (10, the record) | 0.885, the mean of 0.42 and 1.33 | 926 | 256 |
 | ff_hot_high_rc | 13 | 4.12 | 0.848 | 4.7 | 248 |
+
+The sense and refresh capacitors of the front amplifier's common-mode feedback were then drawn at
+twice the area (12.2 and 7.1 um squares). By hand on that design, with tb/wake.py saving more
+nodes for tracing:
+
+    signoff sim signoff/wake.toml wake --corner ss_cold_low_rc,ff_hot -j 2 --samples 0
+    signoff sim signoff/wake.toml wake --corner tt,ss_cold,ss_hot,ff_hot_low,ff_cold,ff_hot_high_rc -j 3 --samples 0
+    signoff sim signoff/drumlin.toml settling stability noise --corner tt,ss_cold,ff_hot -j 5 --samples 0
+
+| Corner | Settled within 20 mV, us after pd | Spread over the last us, mV |
+|---|---|---|
+| tt | 4.62 | 10.4 |
+| ss_cold | 4.92 | 11.1 |
+| ff_hot | 4.32 | 8.3 |
+| ss_hot | 4.92 | 10.2 |
+| ff_hot_low | 4.62 | 4.2 |
+| ff_cold | 3.72 | 4.7 |
+| ss_cold_low_rc | 5.62 | 9.0 |
+| ff_hot_high_rc | 3.22 | 2.4 |
+
+The block benches at tt, ss_cold and ff_hot gave settle_ns 54.5, 67.0 and 40.5 ns, sat_margin_mv
+85.8, 91.1 and 73.3 mV, pm_stage1 66.6, 75.8 and 58.0 degrees, pm_stage2 65.9, 80.9 and 55.6
+degrees, pm_common_mode 53.4, 62.8 and 58.8 degrees, and noise_uv 303, 283 and 326 uV, each within
+its row. Four times the area gave 5.52 us at ss_cold_low_rc and 3.52 us at ff_hot.
