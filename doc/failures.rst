@@ -464,3 +464,14 @@ still open. The bench and corner that showed it are named.
    down from 59.1 to 55.6 degrees (runs by hand on the mended design, runs/crossings.md
    section 3). Four times the area settled by 5.52 us at ss_cold_low_rc and was not taken, since
    it adds some 0.6 pF of load a side against 0.2 pF.
+
+8.2 Aperture ramps inside the start at ss_cold_low_rc
+   The converter record at ss_cold_low_rc on the design of commit 09dd0fe gave the same 64 codes
+   as on that of a7995eb, but a code error of 6 LSB against 2 before: the bench measures the
+   aperture delay on six input ramps 18 to 23 cycles (3.6 to 4.6 us) after pd falls, and at this
+   corner the front amplifier's common mode settles only 5.62 us after pd falls. The delay read
+   -3.89 ns with a spread of 23.4 ns (2.18 and 5.18 ns before), so the ideal quantizer's instants
+   moved and every code's error with them. The ramps need a settled front amplifier; until the
+   start is faster there or the ramps move, the case stands in signoff/pending
+   (converter_start_ss_cold_low_rc).
+

@@ -129,3 +129,12 @@ The block benches at tt, ss_cold and ff_hot gave settle_ns 54.5, 67.0 and 40.5 n
 85.8, 91.1 and 73.3 mV, pm_stage1 66.6, 75.8 and 58.0 degrees, pm_stage2 65.9, 80.9 and 55.6
 degrees, pm_common_mode 53.4, 62.8 and 58.8 degrees, and noise_uv 303, 283 and 326 uV, each within
 its row. Four times the area gave 5.52 us at ss_cold_low_rc and 3.52 us at ff_hot.
+
+The converter bench then ran again at ss_cold_low_rc on the design of commit 09dd0fe, with the
+command of the start of this section from runs/crossings.toml. Its record took 4,682 CPU-s and the
+whole run 5,525 CPU-s. It trimmed to code 1 and valid rose 37.26 periods after pd fell. The 64
+codes equal those of the run on a7995eb, but the aperture ramps still fall inside the start
+(doc/failures.rst 8.2): aperture_ns -3.89 ns, aperture_spread_ns 23.4 ns, code_error_lsb 6 LSB
+(the first valid code 6 LSB off), model_rms_lsb 4.33 LSB, flash_moves 0, flash codes 0 to 3,
+over-range codes 255 and 0, power_mw 2.24 mW.
+
