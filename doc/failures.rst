@@ -428,8 +428,9 @@ still open. The bench and corner that showed it are named.
    +0.06 mV, so the latch regenerated from 0.15 mV. A regenerative latch takes longer the
    smaller its input, so a fixed 5 ns start of the window cannot hold for every residue near a
    flash trip. The bit settled about 94 ns before the capture edge, and the code error at
-   ss_cold stays at 1 LSB. The row stands open in signoff/pending (flash_hold) with this record,
-   and the circuit is unchanged.
+   ss_cold stays at 1 LSB. With the front amplifier's larger common-mode capacitors (8.1) the
+   clean-clone CI run of commit 793137f found no flash move at any corner or sample, so the row
+   is met there; the latch's longer decision from a tiny input is unchanged.
 
 8 Start after power-down
 ------------------------

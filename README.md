@@ -46,7 +46,7 @@ rows from the routed logic, and every other figure from the schematic.
 | code_error_mismatch, 3 samples at tt | at most 2 LSB | 1, 1, 1 LSB | converter |
 | power | at most 4.5 mW | 2.26 mW | converter |
 | aperture_spread (own row), aperture delay | 0.3 ns | 0.016 / 0.067 / 0.067 ns; delay 4.50 / 5.05 / 3.93 ns | converter |
-| flash_hold (own row) | 0 moves | 0 / 1 / 0, open (doc/failures.rst 7.3) | converter |
+| flash_hold (own row) | 0 moves | 0 / 0 / 0 in the clean-clone CI run of 793137f (doc/failures.rst 7.3) | converter |
 | flash_low, flash_high (own rows) | code 0, code 3 | met at every corner and sample | converter |
 | overrange_low, overrange_high (own rows) | code 0, code 255 | met at every corner and sample | converter |
 | overrange_recovery (own row) | at least 50 mV | 278 / 90 / 169 mV | overrange |
