@@ -476,3 +476,14 @@ still open. The bench and corner that showed it are named.
    start is faster there or the ramps move, the case stands in signoff/pending
    (converter_start_ss_cold_low_rc).
 
+
+8.3 CI past its 120 minutes
+   The project's CI run of commit 60c2a66 stopped at its 7,200 s limit inside the wake
+   configuration, after drumlin's spec (5,254 s) and faults (1,189 s). The converter records
+   had grown to 68 to 79 CPU-minutes from 40 to 47, which a record stretch on the old and the
+   new front amplifier capacitors traced to the machine's CPU rate, not the design: the time
+   points and Newton iterations agree within 2% (runs/converter_cpu.md section 14). The model
+   bench now runs its parameter benches side by side while memory allows, and `.ci/run` runs
+   crossings and wake beside drumlin at the lowest priority, two benches at a time, since six
+   converter records hold about 16 GB. The CPU total is unchanged (converter_cpu in
+   signoff/pending).

@@ -298,3 +298,46 @@ stage 1's Cf by enob at 4.49 to 4.50 bits). Its converter runs took 2,647, 2,813
 at tt, ss_cold and ff_hot and 2,406 to 2,510 in the samples (15,373 CPU-s, 256 CPU-minutes), and
 the model bench 352, 444 and 333 CPU-s. The CPU times of the same runs differ by up to 7%
 between the two sign-offs.
+
+
+## 14 The CI run of 60c2a66 and the machine's speed
+
+The project's CI run of commit 60c2a66 stopped at its 7,200 s limit: it had printed SIGNOFF PASS
+for crossings (spec in 67 s) and for drumlin (spec in 5,254 s, the three faults caught in
+1,189 s), and was inside the wake configuration, which then ran after drumlin. A clean-clone run of
+commit 793137f on this machine, the day before, gave converter runs of 4,076 to 4,741 CPU-s
+(68 to 79 CPU-minutes) against 2,518 to 2,813 in section 13.
+
+The only design change between those runs is the larger common-mode capacitors of the front
+amplifier (commit 09dd0fe), so the record stretch of section 6 was run on both, at tt with trim
+code 7 and the netlists of a tt run folder, the old capacitors typed back into a copy
+(`python3 -m tb.record_cpu --code 7 --marks 1.4e-6 2.4e-6 4.4e-6`, both at once, on
+2026-12-24 at 18:37).
+
+| Capacitors | Read CPU s | To 1.4 us: CPU s, points, rejected, iterations | 1.4 to 2.4 us: CPU s, points, rejected, iterations |
+|---|---|---|---|
+| 8.6 and 5 um (before 09dd0fe) | 90.4 | 206.8, 3,891, 1,192, 20,606 | 191.3, 3,424, 1,165, 19,635 |
+| 12.2 and 7.1 um (now) | 105.2 | 202.4, 3,896, 1,197, 20,795 | 188.2, 3,349, 1,140, 18,953 |
+
+The counts agree within 2%, so the capacitors do not cost time points or iterations. The same
+counts took 158.4 and 125.8 CPU-s in section 6, so each iteration now costs about 1.3 to 1.5
+times as much CPU as on 2026-12-23, on a machine that reports the same cores; the rise of the
+whole runs follows the machine, not the design. Three further stretches to 1.4 us, with the
+bridges' thresholds at 0.5 and 1.3 V instead of 0.9 V, with clk and pd held at 0 at the bridge,
+and with the fifteen digit inputs held at 0, gave 3,911 to 3,932 points, 1,176 to 1,222
+rejections and 20,717 to 21,262 iterations: no group of bridge inputs alone sets the extra
+points.
+
+Two changes shorten the run's length without changing what any bench simulates:
+
+- The model bench and the converter's model parameters run their parameter benches side by
+  side, each on one thread, while /proc/meminfo shows room for the next (tb/model.py). The
+  model bench at tt took 5.6 minutes of wall time with 731.5 CPU-s (`make model`, 19:34 to
+  19:40 on 2026-12-24), and gave enob 7.78 bit and sfdr 67.79 dB as before. The faults check
+  plants its three faults side by side, so its length is that of its longest fault run; two of
+  them rerun the model bench and the stability bench at the three corners.
+- `.ci/run` runs crossings and wake beside drumlin, one after the other, two benches at a time at
+  the lowest priority, and prints their logs after drumlin's.
+
+The CPU total is unchanged by both and stays far over the 200 CPU-minutes asked (converter_cpu in
+signoff/pending).
