@@ -485,5 +485,6 @@ still open. The bench and corner that showed it are named.
    points and Newton iterations agree within 2% (runs/converter_cpu.md section 14). The model
    bench now runs its parameter benches side by side while memory allows, and `.ci/run` runs
    crossings and wake beside drumlin at the lowest priority, two benches at a time, since six
-   converter records hold about 16 GB. The CPU total is unchanged (converter_cpu in
+   converter records hold about 10 GB (1.7 GB each in the clean-clone run of c3f5826) and a model
+   bench up to 3 GB of the machine's 24 GB. The CPU total is unchanged (converter_cpu in
    signoff/pending).
