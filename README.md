@@ -34,9 +34,10 @@ settles before the first valid code is sampled at those corners and at the five 
 the converter record at ss, 1.71 V, -40 C with low resistors and capacitors is open
 (signoff/pending). The datasheet (doc/datasheet.rst) gives every row at every corner,
 with its limit and source, the timing, the trim procedure and the open items. The table below
-sums it up. Its figures come from the whole `.ci/run` on a clean clone of commit 036853e
-on 2026-12-23, which took 57.1 minutes and 340 CPU-minutes on 8 cores and ended in SIGNOFF
-PASS for crossings and SIGNOFF OPEN for drumlin; enob and sfdr are the model's, the logic rows come from Icarus and the slack
+sums it up. Its figures come from the whole `.ci/run` on a clean clone of commit c3f5826
+on 2026-12-24, which took 100.7 minutes and 703 CPU-minutes on 8 cores and ended in SIGNOFF
+PASS for drumlin and wake, while a crossings trim run timed out waiting for cores (since given
+100 minutes); enob and sfdr are the model's, the logic rows come from Icarus and the slack
 rows from the routed logic, and every other figure from the schematic.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot) | Bench |
@@ -45,30 +46,30 @@ rows from the routed logic, and every other figure from the schematic.
 | code_error | at most 2 LSB | 1 / 1 / 1 LSB | converter |
 | code_error_mismatch, 3 samples at tt | at most 2 LSB | 1, 1, 1 LSB | converter |
 | power | at most 4.5 mW | 2.26 mW | converter |
-| aperture_spread (own row), aperture delay | 0.3 ns | 0.016 / 0.067 / 0.067 ns; delay 4.50 / 5.05 / 3.93 ns | converter |
-| flash_hold (own row) | 0 moves | 0 / 0 / 0 in the clean-clone CI run of 793137f (doc/failures.rst 7.3) | converter |
+| aperture_spread (own row), aperture delay | 0.3 ns | 0.041 / 0.074 / 0.100 ns; delay 4.50 / 5.03 / 3.92 ns | converter |
+| flash_hold (own row) | 0 moves | 0 / 0 / 0 (doc/failures.rst 7.3) | converter |
 | flash_low, flash_high (own rows) | code 0, code 3 | met at every corner and sample | converter |
 | overrange_low, overrange_high (own rows) | code 0, code 255 | met at every corner and sample | converter |
 | overrange_recovery (own row) | at least 50 mV | 278 / 90 / 169 mV | overrange |
-| noise, at 105 C (estimate) | at most 350 uV | 304 / 284 / 327 uV | noise |
-| settling | at most 80 ns | 53.3 / 65.7 / 40.1 ns | settling |
-| saturation_margin (own row) | at least 50 mV | 84.8 / 91.0 / 73.2 mV | settling |
-| pm_stage1, pm_stage2 | at least 55 deg | 69.8, 69.9 / 78.8, 84.7 / 61.0, 59.1 deg | stability |
+| noise, at 105 C (estimate) | at most 350 uV | 303 / 283 / 326 uV | noise |
+| settling | at most 80 ns | 54.5 / 67.0 / 40.5 ns | settling |
+| saturation_margin (own row) | at least 50 mV | 85.8 / 91.1 / 73.3 mV | settling |
+| pm_stage1, pm_stage2 | at least 55 deg | 66.6, 65.9 / 75.8, 80.9 / 58.0, 55.6 deg | stability |
 | pm_stage3 to pm_stage6 | at least 55 deg | 61.5 to 70.3 / 66.4 to 75.5 / 57.2 to 65.6 deg | stability |
 | pm_autozero | at least 55 deg | 83.3 / 83.3 / 82.8 deg | stability |
 | pm_common_mode | at least 45 deg | 53.4 / 62.8 / 58.8 deg | stability |
 | startup | at most 5 us | 2.45 / 1.85 / 2.96 us | startup |
-| wake_common_mode (own row), front amplifier common mode after pd falls | at most 6.7 us | 4.62 / 4.92 / 4.32 us; at most 5.62 us over the crossings | wake, run by hand on this design |
+| wake_common_mode (own row), front amplifier common mode after pd falls | at most 6.7 us | 4.62 / 4.92 / 4.32 us; 3.22 to 5.62 us over the five crossings | wake |
 | bias_trim, at 1.71 to 1.89 V | at most 5% | at most 2.48% (ff_hot, 1.89 V) | trim |
 | bias_trim_mismatch, 16 samples at tt | at most 5% | 2.77 % | trim |
-| bias_trim_crossed (own row) | at most 5% | met | trim, crossings |
+| bias_trim_crossed (own row) | at most 5% | met in 8 of 9 runs; the ninth timed out waiting for cores (doc/failures.rst 8.3) | trim, crossings |
 | comparator trip, stage and flash (own rows) | 150 mV, 100 mV | at most 2.44 and 1.85 mV | comparator |
 | comparator decision (own row) | at most 5 ns | at most 3.34 ns | comparator |
 | clock gap, clock lead (own rows) | 1 ns, 0.5 ns | at least 1.72 and 1.91 ns | clockgen |
 | switch rows (own rows) | 320, 100, 1300, 640, 2600 ohm | met, stage-1 input at most 110 ohm | switches |
 | enob (model) | at least 7.3 bit | 7.78 / 7.79 / 7.77 bit; 4.49 to 4.50 bit with stage 1's Cf one size larger | model |
-| sfdr (model, stretch) | at least 60 dB | 67.9 / 67.5 / 67.1 dBc | model |
-| model_agreement | at most 0.5 LSB rms | 0.13 / 0.25 / 0.18 LSB | converter |
+| sfdr (model, stretch) | at least 60 dB | 67.8 / 67.8 / 67.3 dBc | model |
+| model_agreement | at most 0.5 LSB rms | 0 / 0.28 / 0.18 LSB | converter |
 | logic_bench, logic_reset | 0 mismatches, 0 unknown bits | 0 of 2,629 codes, 0 | logic |
 | logic_wake, logic_power_down (own rows) | valid at edge 38, outputs cleared | met for 8 releases of pd | logic |
 | flow_violations | 0 | 0 | flow |
@@ -81,9 +82,9 @@ Over 48 mismatch samples at tt the trimmed bias error has a mean plus three sigm
 (runs/bias_mismatch.md). The block benches at the five crossed corners meet their rows, with the
 lowest margins at ff_hot_low (57.0 degrees for stages 3 to 5) and 53.8 mV of saturation margin at
 ss_hot, but the Miller amplifiers' common-mode loop in stages 4 and 6 gives no margin at ss with
-low RC (runs/crossings.md, open). In the run named above a converter run took 40 to 47
-CPU-minutes against the 25 that the design review asked for, and the whole sign-off 340
-CPU-minutes (runs/converter_cpu.md section 13). The front amplifier draws 487 uA at tt averaged
+low RC (runs/crossings.md, open). In the run named above a converter run took 74 to 89
+CPU-minutes against the 25 that the design review asked for, and the whole CI 703 CPU-minutes
+against 200 (runs/converter_cpu.md section 14, open). The front amplifier draws 488 uA at tt averaged
 over a period in the settling bench, against 450 uA in the plan's budget. In the run of commit
 119494f the other supply currents at tt, against their budgets, were 109 uA for each Miller
 amplifier (150), 14 uA for each comparator (30), 17 uA for the clock generator (60) and 50 uA for

@@ -341,3 +341,19 @@ Two changes shorten the run's length without changing what any bench simulates:
 
 The CPU total is unchanged by both and stays far over the 200 CPU-minutes asked (converter_cpu in
 signoff/pending).
+
+The whole `.ci/run` on a clean clone of commit c3f5826, with an empty HOME on 8 cores, started at
+19:48 on 2026-12-24, took 100.7 minutes of wall time and 703 CPU-minutes (698.2 user, 4.6
+system). drumlin's spec took 5,284 s and its faults 749 s (against 1,189 s in the run of 60c2a66),
+both ending in SIGNOFF PASS, and wake passed beside it. The crossings trim run at tt and 1.8 V,
+started at nice 19 beside drumlin's eight benches, waited past the 30-minute default and timed out,
+so crossings failed; its bench now has 100 minutes. The converter runs, as the bench printed them:
+
+| Run | Record CPU s | Whole run CPU s | Code error |
+|---|---|---|---|
+| tt | 4,238.6 | 4,784.9 | 1 LSB |
+| ss_cold | 4,586.7 | 5,316.7 | 1 LSB |
+| ff_hot | 3,938.2 | 4,564.4 | 1 LSB |
+| tt, samples 1 to 3 | | 4,446.3 to 4,532.5 | 1, 1, 1 LSB |
+
+The record at ss_cold sets drumlin's spec, and so the length of the whole run.
