@@ -351,9 +351,11 @@ so crossings failed; its bench now has 100 minutes. The converter runs, as the b
 
 | Run | Record CPU s | Whole run CPU s | Code error |
 |---|---|---|---|
-| tt | 4,238.6 | 4,784.9 | 1 LSB |
+| tt | 4,163.6 | 4,784.9 | 1 LSB |
 | ss_cold | 4,586.7 | 5,316.7 | 1 LSB |
 | ff_hot | 3,938.2 | 4,564.4 | 1 LSB |
-| tt, samples 1 to 3 | | 4,446.3 to 4,532.5 | 1, 1, 1 LSB |
+| tt, samples 1 to 3 | 4,238.6 to 4,314.2 | 4,446.3 to 4,532.5 | 1, 1, 1 LSB |
 
-The record at ss_cold sets drumlin's spec, and so the length of the whole run.
+The whole runs hold the trim (206 to 224 CPU-s) and, at the three corners, the model parameters
+(about 400 to 520 CPU-s, now side by side). The record at ss_cold sets drumlin's spec, and so the
+length of the whole run.
