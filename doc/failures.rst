@@ -486,5 +486,7 @@ still open. The bench and corner that showed it are named.
    bench now runs its parameter benches side by side while memory allows, and `.ci/run` runs
    crossings and wake beside drumlin at the lowest priority, two benches at a time, since six
    converter records hold about 10 GB (1.7 GB each in the clean-clone run of c3f5826) and a model
-   bench up to 3 GB of the machine's 24 GB. The CPU total is unchanged (converter_cpu in
-   signoff/pending).
+   bench up to 3 GB of the machine's 24 GB. In the clean-clone run of c3f5826 a crossings trim
+   run at nice 19 then waited past the 30-minute default for a free core and timed out; with
+   100 minutes on the crossings trim and wake benches (commit a7b4946) crossings passed in the
+   clean-clone run of a7b4946. The CPU total is unchanged (converter_cpu in signoff/pending).

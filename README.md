@@ -62,7 +62,7 @@ rows from the routed logic, and every other figure from the schematic.
 | wake_common_mode (own row), front amplifier common mode after pd falls | at most 6.7 us | 4.62 / 4.92 / 4.32 us; 3.22 to 5.62 us over the five crossings | wake |
 | bias_trim, at 1.71 to 1.89 V | at most 5% | at most 2.48% (ff_hot, 1.89 V) | trim |
 | bias_trim_mismatch, 16 samples at tt | at most 5% | 2.77 % | trim |
-| bias_trim_crossed (own row) | at most 5% | met in 8 of 9 runs; the ninth timed out waiting for cores (doc/failures.rst 8.3) | trim, crossings |
+| bias_trim_crossed (own row) | at most 5% | met in 8 of 9 runs, the ninth timed out waiting for cores (doc/failures.rst 8.3); met in all 9 in the clean-clone CI run of a7b4946 | trim, crossings |
 | comparator trip, stage and flash (own rows) | 150 mV, 100 mV | at most 2.44 and 1.85 mV | comparator |
 | comparator decision (own row) | at most 5 ns | at most 3.34 ns | comparator |
 | clock gap, clock lead (own rows) | 1 ns, 0.5 ns | at least 1.72 and 1.91 ns | clockgen |
