@@ -359,3 +359,7 @@ so crossings failed; its bench now has 100 minutes. The converter runs, as the b
 The whole runs hold the trim (206 to 224 CPU-s) and, at the three corners, the model parameters
 (about 400 to 520 CPU-s, now side by side). The record at ss_cold sets drumlin's spec, and so the
 length of the whole run.
+
+The whole `.ci/run` on a clean clone of commit a7b4946, started at 21:30 on 2026-12-24, exited 0
+after 103.3 minutes and 734 CPU-minutes (729.6 user, 4.6 system) on 8 cores: SIGNOFF PASS for
+drumlin (spec 5,503 s, faults 685 s), crossings and wake, the last two beside drumlin.
