@@ -62,8 +62,8 @@ best figure.
        1.7 ns, 1.24 LSB at 1 MHz and -1 dBFS.
      - high
      - The stage-1 sampling instant is the p1e edge less an aperture delay measured at the same
-       corner by two-slope ramps at three levels. They are converted in the wake-up cycles of the
-       record's transient, ahead of the sine, and never fitted on the record's codes.
+       corner by two-slope ramps at three levels. They are converted in the record's transient
+       after the sine, once the converter has started, and never fitted on the record's codes.
      - converter bench aperture_ns; own row aperture_spread (at most 0.3 ns)
    * - R6
      - A differential-difference preamplifier driven by the 0.4 V flash threshold on one pair
@@ -276,7 +276,7 @@ best figure.
        1.33 V each cycle; at ff_hot it settles at 7.12 us, past the first valid code's sample.
      - high
      - Common-mode sense and refresh capacitors of the front amplifier twice as large
-     - wake bench, wake_common_mode
+     - wake bench, wake_common_mode; converter bench at ss_cold_low_rc, code_error_low_rc
 
 2 Covering runs
 ---------------

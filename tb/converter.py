@@ -28,20 +28,25 @@ PD_HIGH     = 0.4e-6
 WAKE_CYCLES = 32
 LATENCY     = 4                                  # rising edges from a sample's p1 to its code
 SYNC_DEPTH  = 2                                  # pd release synchroniser of align.sv, rising edges
-STOP        = PD_HIGH + (SYNC_DEPTH + WAKE_CYCLES + LATENCY + SAMPLES + 1) * PERIOD
 SOURCE_OHMS = 50.0
 STEP        = 1e-9                               # tran TSTEP, which also caps the time step
 
-# Aperture ramps, one at each of six stage-1 sampling edges during the wake-up cycles, once the
-# bias has settled (start-up is at most 3 us); (level V, slope V/s) differential.
-APERTURE_FIRST  = 18                             # cycles after pd falls
+# The sine starts 4.75 cycles ahead of the stage-1 edge of the first valid code's sample, at
+# PD_HIGH + 33.75 periods, and runs 14 whole periods, past the edge of the 64th, ending at 0 V.
+SINE_START   = PD_HIGH + 29 * PERIOD
+SINE_PERIODS = 14
+SINE_END     = SINE_START + SINE_PERIODS / F_IN
+
+# After the sine, with the converter past its start at every corner: two samples beyond full
+# scale, one cycle apart; only there does the flash see its outer codes, because redundancy keeps
+# an in-range residue within its middle thresholds.
+OVERRANGE       = [(0.9, 3, 255), (-0.9, 0, 0)]  # level V, flash code and output code of an ideal part
+# Then, after a sample at 0 V, the aperture ramps, one at each of six stage-1 sampling edges;
+# (level V, slope V/s) differential.
 APERTURE_POINTS = [(0.0, 1e6), (0.0, 5e6), (-0.5, 1e6), (-0.5, 5e6), (0.5, 1e6), (0.5, 5e6)]
 RAMP_BEFORE     = 30e-9
 RAMP_AFTER      = 20e-9
-# Two samples beyond full scale follow, one cycle apart; only there does the flash see its outer
-# codes, because redundancy keeps an in-range residue within its middle thresholds.
-OVERRANGE       = [(0.9, 3, 255), (-0.9, 0, 0)]  # level V, flash code and output code of an ideal part
-SINE_START      = PD_HIGH + (APERTURE_FIRST + len(APERTURE_POINTS) + len(OVERRANGE) + 3) * PERIOD
+HOLD_FROM       = PERIOD / 2 - 20e-9             # a level is held from this long before its edge
 
 # Flash output held from 5 ns after its strobe to 3 ns after the capture edge of the logic
 FLASH_AFTER_STROBE = 5e-9
@@ -69,28 +74,34 @@ FLASH    = ["fhi", "fmid", "flo"]
 CODE     = [f"code{bit}" for bit in range(7, -1, -1)]
 
 
-def sampling_edges():
-    """Nominal stage-1 sampling edges (falling clock) of the aperture ramps."""
-    first = round(PD_HIGH / PERIOD) + APERTURE_FIRST
-    return [(first + k) * PERIOD + 3 * PERIOD / 4 for k in range(len(APERTURE_POINTS))]
-
-
 def overrange_edges():
-    """Nominal stage-1 sampling edges of the samples beyond full scale, a cycle after the ramps."""
-    last = sampling_edges()[-1]
-    return [last + (k + 2) * PERIOD for k in range(len(OVERRANGE))]
+    """Stage-1 sampling edges (falling clock) of the samples beyond full scale: the first edge
+    whose level can be held from after the sine's end, and the next one."""
+    first = math.ceil((SINE_END + HOLD_FROM) / PERIOD - 0.75)
+    return [(first + k + 0.75) * PERIOD for k in range(len(OVERRANGE))]
+
+
+def sampling_edges():
+    """Stage-1 sampling edges of the aperture ramps, after the samples beyond full scale and one at 0 V."""
+    first = overrange_edges()[-1] + 2 * PERIOD
+    return [first + k * PERIOD for k in range(len(APERTURE_POINTS))]
+
+
+# The last ramp's stage-1 residue is read at the end of its p2, which falls before the next edge.
+STOP = sampling_edges()[-1] + PERIOD
 
 
 def ramp_points():
-    """Differential ramp input: flat before each edge, then the slope through it."""
-    points = [(0.0, 0.0)]
+    """Differential input added to the sine: zero while it runs, then the samples beyond full
+    scale, back to 0 V, and the ramps, each flat before its edge and sloped through it."""
+    points = [(0.0, 0.0), (SINE_END, 0.0)]
+    for (level, _, _), edge in zip(OVERRANGE, overrange_edges()):
+        points += [(edge - HOLD_FROM, level), (edge + RAMP_AFTER, level)]
+    points.append((overrange_edges()[-1] + PERIOD / 2, 0.0))
     for (level, slope), edge in zip(APERTURE_POINTS, sampling_edges()):
         start = level - slope * RAMP_BEFORE
-        points += [(edge - PERIOD / 2 + 20e-9, start), (edge - RAMP_BEFORE, start),
+        points += [(edge - HOLD_FROM, start), (edge - RAMP_BEFORE, start),
                    (edge + RAMP_AFTER, level + slope * RAMP_AFTER)]
-    for (level, _, _), edge in zip(OVERRANGE, overrange_edges()):
-        points += [(edge - PERIOD / 2 + 20e-9, level), (edge + RAMP_AFTER, level)]
-    points.append((overrange_edges()[-1] + PERIOD / 2, 0.0))
     return points
 
 
@@ -102,7 +113,8 @@ def source_volts(time):
     """The differential input at the source, ramps and sine."""
     time = np.asarray(time, dtype=float)
     ramp = np.interp(time, *zip(*ramp_points()))
-    sine = np.where(time > SINE_START, AMPLITUDE * np.sin(2 * np.pi * F_IN * (time - SINE_START)), 0.0)
+    running = (time > SINE_START) & (time < SINE_END)
+    sine = np.where(running, AMPLITUDE * np.sin(2 * np.pi * F_IN * (time - SINE_START)), 0.0)
     return ramp + sine
 
 
@@ -170,11 +182,14 @@ vclk  clk_s  0  {clock}
 rclk  clk_s  clk  50
 vpd   pd_s  0  {pd_source}
 rpd   pd_s  pd  1k
+* The sine source after SINE_END cancels the first, whose phase it repeats whole periods later.
 vsinp inp_a  0      sin(0.9 {amplitude:.6g} {F_IN:.8g} {SINE_START:.6g} 0 0)
-vrmpp inp_s  inp_a  {pwl(ramps, 0.5)}
+vendp inp_b  inp_a  sin(0 {-amplitude:.6g} {F_IN:.8g} {SINE_END:.9g} 0 0)
+vrmpp inp_s  inp_b  {pwl(ramps, 0.5)}
 rinp  inp_s  inp  {SOURCE_OHMS}
 vsinn inn_a  0      sin(0.9 {-amplitude:.6g} {F_IN:.8g} {SINE_START:.6g} 0 0)
-vrmpn inn_s  inn_a  {pwl(ramps, -0.5)}
+vendn inn_b  inn_a  sin(0 {amplitude:.6g} {F_IN:.8g} {SINE_END:.9g} 0 0)
+vrmpn inn_s  inn_b  {pwl(ramps, -0.5)}
 rinn  inn_s  inn  {SOURCE_OHMS}
 
 * ------------------------------------------------------------------------------
@@ -285,7 +300,7 @@ def record_run(corner, vvp, code, stop, step, reltol, options):
 
 
 # ------------------------------------------------------------------------------
-# Aperture, from the ramps ahead of the sine
+# Aperture, from the ramps after the sine
 # ------------------------------------------------------------------------------
 def aperture(data, vdd):
     """Delay from the sampling edge to the instant the input was taken: (mean s, spread over levels s)."""
@@ -389,9 +404,9 @@ def read_record(data, vdd, aperture_delay):
         codes.append(code_of(edges[0]))
         instants.append(edges[0] - aperture_delay)
 
-    # Flash codes and their hold, from the first aperture ramp on, and the samples beyond full
+    # Flash codes and their hold, from the start of the sine on, and the samples beyond full
     # scale: figures for rows of their own, not failures of the record
-    settled = sampling_edges()[0] - PERIOD
+    settled = SINE_START
     flash = [measure.logic(measure.at(time, data[f"v({name})"], rising), vdd) for name in FLASH]
     flash_codes = [sum(bit[k] for bit in flash) for k in range(rising.size)
                    if rising[k] > settled and all(bit[k] is not None for bit in flash)]

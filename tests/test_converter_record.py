@@ -95,18 +95,27 @@ def test_record_without_flash_code_3_shows_in_flash_max():
     assert converter.read_record(make_record(flash_top=2), VDD, 1e-9)[4]["flash_max"] == 2
 
 
-def test_aperture_ramps_come_before_the_sine_and_after_start_up():
-    edges = converter.sampling_edges()
-    assert edges[0] - converter.PD_HIGH > 3e-6
-    assert edges[-1] + converter.PERIOD < converter.SINE_START
-    first_code_sample = converter.PD_HIGH + (converter.WAKE_CYCLES) * converter.PERIOD
-    assert converter.SINE_START < first_code_sample
+def test_sine_covers_the_judged_samples_and_the_ramps_follow_it():
+    first_sample = converter.PD_HIGH + (converter.SYNC_DEPTH + converter.WAKE_CYCLES - 1 + 0.75) * T
+    last_sample = first_sample + (converter.SAMPLES - 1) * T
+    assert converter.SINE_START < first_sample and last_sample + 20e-9 < converter.SINE_END
+    edges = converter.overrange_edges() + converter.sampling_edges()
+    assert edges[0] - converter.HOLD_FROM > converter.SINE_END
+    assert converter.sampling_edges()[0] - converter.overrange_edges()[-1] == pytest.approx(2 * T)
+    assert converter.sampling_edges()[-1] + T / 2 < converter.STOP
+
+
+def test_sine_ends_at_zero_volts_before_the_samples_beyond_full_scale():
+    ends = converter.SINE_END + np.array([-1e-9, 1e-9])
+    assert np.all(np.abs(converter.source_volts(ends)) < 0.02)
+    edge = converter.overrange_edges()[0]
+    assert converter.source_volts(edge) == pytest.approx(0.9)
 
 
 def test_aperture_ramps_give_back_a_known_delay():
     """The stage holds the source 1.5 ns before each p1e edge; the ramps must give 1.5 ns back."""
     delay = 1.5e-9
-    time = np.arange(0, converter.SINE_START + T, 0.25e-9)
+    time = np.arange(0, converter.STOP, 0.25e-9)
     edges = np.array(converter.sampling_edges())
     data = {"time": time,
             "v(xcore.p1e)": square(time, [(edge - T / 2 + 2e-9, edge) for edge in edges]),
