@@ -467,14 +467,20 @@ still open. The bench and corner that showed it are named.
    it adds some 0.6 pF of load a side against 0.2 pF.
 
 8.2 Aperture ramps inside the start at ss_cold_low_rc
-   The converter record at ss_cold_low_rc on the design of commit 09dd0fe gave the same 64 codes
-   as on that of a7995eb, but a code error of 6 LSB against 2 before: the bench measures the
-   aperture delay on six input ramps 18 to 23 cycles (3.6 to 4.6 us) after pd falls, and at this
-   corner the front amplifier's common mode settles only 5.62 us after pd falls. The delay read
-   -3.89 ns with a spread of 23.4 ns (2.18 and 5.18 ns before), so the ideal quantizer's instants
-   moved and every code's error with them. The ramps need a settled front amplifier; until the
-   start is faster there or the ramps move, the case stands in signoff/pending
-   (converter_start_ss_cold_low_rc).
+   The converter record at ss_cold_low_rc on the design of commit 09dd0fe gave the same 64 codes as
+   on that of a7995eb, but a code error of 6 LSB against 2 before: the bench measures the aperture
+   delay on six input ramps 18 to 23 cycles (3.6 to 4.6 us) after pd falls, and at this corner the
+   front amplifier's common mode settles only 5.62 us after pd falls. The delay read -3.89 ns with
+   a spread of 23.4 ns (2.18 and 5.18 ns before), so the ideal quantizer's instants moved and every
+   code's error with them. The aperture delay is a property of the started converter, so the bench
+   now converts its test samples after the sine: the sine runs 14 whole periods from the same start
+   and ends at 0 V past the 64th judged sample, and the two samples beyond full scale, one sample
+   at 0 V and the six ramps follow it, 4.75 cycles more of record. The judged samples keep their
+   instants on the sine. On the design of 09dd0fe the record at ss_cold_low_rc with the bench of
+   commit 6492c09 then gave aperture_ns 3.91 ns with a spread of 0.089 ns, code error 1 LSB (one
+   code of 64, the first valid code exact) and model agreement 0.28 LSB (runs/crossings.md section
+   3). In the same run one flash decision from a 0 V sample before the first valid code took 5.6 ns
+   (7.3), which stands in signoff/pending as flash_hold_ss_cold_low_rc.
 
 
 8.3 CI past its 120 minutes

@@ -30,15 +30,16 @@ vrefp, vrefn --> ref_ladder --> comparator thresholds
 
 Every block is a transistor-level circuit on the SKY130 kit, and the whole converter converts on
 transistors at tt, ss_cold and ff_hot. After pd falls, the front amplifier's output common mode
-settles before the first valid code is sampled at those corners and at the five crossed corners;
-the converter record at ss, 1.71 V, -40 C with low resistors and capacitors is open
-(signoff/pending). The datasheet (doc/datasheet.rst) gives every row at every corner,
-with its limit and source, the timing, the trim procedure and the open items. The table below
-sums it up. Its figures come from the whole `.ci/run` on a clean clone of commit c3f5826
-on 2026-12-24, which took 100.7 minutes and 703 CPU-minutes on 8 cores and ended in SIGNOFF
-PASS for drumlin and wake, while a crossings trim run timed out waiting for cores (since given
-100 minutes); enob and sfdr are the model's, the logic rows come from Icarus and the slack
-rows from the routed logic, and every other figure from the schematic.
+settles before the first valid code is sampled at those corners and at the five crossed corners,
+and at ss, 1.71 V, -40 C with low resistors and capacitors the converter's code error is 1 LSB
+(runs/crossings.md section 3), with one late flash decision before valid listed in signoff/pending.
+The datasheet (doc/datasheet.rst) gives every row at every corner, with its limit and source, the
+timing, the trim procedure and the open items. The table below sums it up. Its figures come from
+the whole `.ci/run` on a clean clone of commit c3f5826 on 2026-12-24, which took 100.7 minutes and
+703 CPU-minutes on 8 cores and ended in SIGNOFF PASS for drumlin and wake, while a crossings trim
+run timed out waiting for cores (since given 100 minutes); enob and sfdr are the model's, the logic
+rows come from Icarus and the slack rows from the routed logic, and every other figure from the
+schematic.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot) | Bench |
 |---|---|---|---|

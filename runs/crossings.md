@@ -138,3 +138,21 @@ codes equal those of the run on a7995eb, but the aperture ramps still fall insid
 (the first valid code 6 LSB off), model_rms_lsb 4.33 LSB, flash_moves 0, flash codes 0 to 3,
 over-range codes 255 and 0, power_mw 2.24 mW.
 
+The bench then took its aperture ramps and the two samples beyond full scale after the sine,
+which now runs 14 whole periods from the same start (doc/failures.rst 8.2). On the design of
+09dd0fe, with `make converter-low-rc` on 2026-12-25 and the bench of commit 6492c09, the record took 3,884.5 CPU-s and the whole run 4,571 CPU-s (72.7 minutes). It trimmed
+to code 1 and valid rose 37.26 periods after pd fell.
+
+| Figure | Value | Limit of the row at the main corners |
+|---|---|---|
+| code_error_lsb | 1 LSB (sample 8 of 64; the first valid code exact) | at most 2 (code_error_low_rc) |
+| aperture_spread_ns | 0.089 ns, delay 3.91 ns | at most 0.3 |
+| model_rms_lsb | 0.28 LSB | at most 0.5 |
+| flash_moves, flash_min, flash_max | 1, 0, 3 | 0, 0, 3 |
+| overrange_high_code, overrange_low_code | 255, 0 | 255, 0 |
+| power_mw | 2.24 mW | at most 4.5 (tt) |
+
+The one flash move: the strobe at 6.55 us decided the flash middle bit of a 0 V sample taken
+before the sine, 5.6 ns after the strobe, from a stage-6 residue 0.03 mV from the latch's trip
+(the record's r56 at the strobe, read from record.npz); the bit settled 93 ns before its capture
+edge (signoff/pending, flash_hold_ss_cold_low_rc).
