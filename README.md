@@ -35,11 +35,10 @@ and at ss, 1.71 V, -40 C with low resistors and capacitors the converter's code 
 (runs/crossings.md section 3), with one late flash decision before valid listed in signoff/pending.
 The datasheet (doc/datasheet.rst) gives every row at every corner, with its limit and source, the
 timing, the trim procedure and the open items. The table below sums it up. Its figures come from
-the whole `.ci/run` on a clean clone of commit c3f5826 on 2026-12-24, which took 100.7 minutes and
-703 CPU-minutes on 8 cores and ended in SIGNOFF PASS for drumlin and wake, while a crossings trim
-run timed out waiting for cores (since given 100 minutes); enob and sfdr are the model's, the logic
-rows come from Icarus and the slack rows from the routed logic, and every other figure from the
-schematic.
+the whole `.ci/run` on a clean clone of commit 4d86964 on 2026-12-25, which took 97.5 minutes and
+681 CPU-minutes on 8 cores and ended in SIGNOFF PASS for drumlin, crossings and wake; enob and sfdr
+are the model's, the logic rows come from Icarus and the slack rows from the routed logic, and
+every other figure from the schematic.
 
 | Row | Limit | Figure (tt / ss_cold / ff_hot) | Bench |
 |---|---|---|---|
@@ -47,8 +46,8 @@ schematic.
 | code_error | at most 2 LSB | 1 / 1 / 1 LSB | converter |
 | code_error_mismatch, 3 samples at tt | at most 2 LSB | 1, 1, 1 LSB | converter |
 | power | at most 4.5 mW | 2.26 mW | converter |
-| aperture_spread (own row), aperture delay | 0.3 ns | 0.041 / 0.074 / 0.100 ns; delay 4.50 / 5.03 / 3.92 ns | converter |
-| flash_hold (own row) | 0 moves | 0 / 0 / 0 (doc/failures.rst 7.3) | converter |
+| aperture_spread (own row), aperture delay | 0.3 ns | 0.069 / 0.038 / 0.076 ns; delay 4.43 / 4.99 / 3.85 ns | converter |
+| flash_hold (own row) | 0 moves | 0 / 0 / 0; 1 at ss_cold_low_rc before valid (doc/failures.rst 7.3) | converter |
 | flash_low, flash_high (own rows) | code 0, code 3 | met at every corner and sample | converter |
 | overrange_low, overrange_high (own rows) | code 0, code 255 | met at every corner and sample | converter |
 | overrange_recovery (own row) | at least 50 mV | 278 / 90 / 169 mV | overrange |
@@ -63,14 +62,14 @@ schematic.
 | wake_common_mode (own row), front amplifier common mode after pd falls | at most 6.7 us | 4.62 / 4.92 / 4.32 us; 3.22 to 5.62 us over the five crossings | wake |
 | bias_trim, at 1.71 to 1.89 V | at most 5% | at most 2.48% (ff_hot, 1.89 V) | trim |
 | bias_trim_mismatch, 16 samples at tt | at most 5% | 2.77 % | trim |
-| bias_trim_crossed (own row) | at most 5% | met in 8 of 9 runs, the ninth timed out waiting for cores (doc/failures.rst 8.3); met in all 9 in the clean-clone CI run of a7b4946 | trim, crossings |
+| bias_trim_crossed (own row) | at most 5% | at most 2.39% (ss_low_r, 1.89 V) in 9 runs | trim, crossings |
 | comparator trip, stage and flash (own rows) | 150 mV, 100 mV | at most 2.44 and 1.85 mV | comparator |
 | comparator decision (own row) | at most 5 ns | at most 3.34 ns | comparator |
 | clock gap, clock lead (own rows) | 1 ns, 0.5 ns | at least 1.72 and 1.91 ns | clockgen |
 | switch rows (own rows) | 320, 100, 1300, 640, 2600 ohm | met, stage-1 input at most 110 ohm | switches |
 | enob (model) | at least 7.3 bit | 7.78 / 7.79 / 7.77 bit; 4.49 to 4.50 bit with stage 1's Cf one size larger | model |
 | sfdr (model, stretch) | at least 60 dB | 67.8 / 67.8 / 67.3 dBc | model |
-| model_agreement | at most 0.5 LSB rms | 0 / 0.28 / 0.18 LSB | converter |
+| model_agreement | at most 0.5 LSB rms | 0.25 / 0.25 / 0.22 LSB | converter |
 | logic_bench, logic_reset | 0 mismatches, 0 unknown bits | 0 of 2,629 codes, 0 | logic |
 | logic_wake, logic_power_down (own rows) | valid at edge 38, outputs cleared | met for 8 releases of pd | logic |
 | flow_violations | 0 | 0 | flow |
@@ -116,12 +115,13 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/
 
 ## 4 Use
 
-Two commands set up a fresh machine of this kind. The first runs the main job, the converter
-bench at the typical corner, which takes about 35 minutes of one core. It trims the part and
-converts the aperture ramps and the 64-sample sine. It prints the sign-off's verdict on the
-converter's rows and then the bench's log, with the trim code, the 64 codes beside the ideal ones,
-the code error, the aperture delay and the power. A missed row does not stop it, and it fails only
-when the simulation fails and gives no code error. The second passes the tests.
+Two commands set up a fresh machine of this kind. The first runs the main job, the converter bench
+at the typical corner, which took 78 CPU-minutes in the clean-clone CI run of commit 4d86964. It
+trims the part and converts the 64-sample sine, then two samples beyond full scale and the aperture
+ramps. It prints the sign-off's verdict on the converter's rows and then the bench's log, with the
+trim code, the 64 codes beside the ideal ones, the code error, the aperture delay and the power. A
+missed row does not stop it, and it fails only when the simulation fails and gives no code error.
+The second passes the tests.
 
 ```
 python3 -m pip install -r requirements.txt && make converter CORNER=tt

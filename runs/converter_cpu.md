@@ -363,3 +363,24 @@ length of the whole run.
 The whole `.ci/run` on a clean clone of commit a7b4946, started at 21:30 on 2026-12-24, exited 0
 after 103.3 minutes and 734 CPU-minutes (729.6 user, 4.6 system) on 8 cores: SIGNOFF PASS for
 drumlin (spec 5,503 s, faults 685 s), crossings and wake, the last two beside drumlin.
+
+## 15 The record with its test samples after the sine
+
+Commit 6492c09 moved the two samples beyond full scale and the aperture ramps from the wake-up
+cycles to after the sine, which now runs 14 whole periods; the record is 4.75 cycles (0.95 us)
+longer, 21.95 us against 21.0. The whole `.ci/run` on a clean clone of commit 4d86964, with an
+empty HOME on 8 cores, started at 02:30 on 2026-12-25, exited 0 after 97.5 minutes and 681
+CPU-minutes (676.2 user, 4.4 system): SIGNOFF PASS for drumlin (spec 5,256 s, faults 582 s),
+crossings (spec 3,105 s) and wake (1,511 s), the last two beside drumlin. The converter runs, as
+the bench printed them:
+
+| Run | Record CPU s | Whole run CPU s | Code error |
+|---|---|---|---|
+| tt | 4,114.7 | 4,697.8 | 1 LSB |
+| ss_cold | 4,549.6 | 5,256.2 | 1 LSB |
+| ff_hot | 3,934.8 | 4,502.9 | 1 LSB |
+| tt, samples 1 to 3 | 4,273.0 to 4,317.6 | 4,445.0 to 4,500.9 | 1, 1, 1 LSB |
+
+The longer record took no more CPU than the shorter one of the run of c3f5826 (section 14), within
+the spread of this machine's rate from run to run.
+
