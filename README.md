@@ -47,7 +47,7 @@ every other figure from the schematic.
 | code_error_mismatch, 3 samples at tt | at most 2 LSB | 1, 1, 1 LSB | converter |
 | power | at most 4.5 mW | 2.26 mW | converter |
 | aperture_spread (own row), aperture delay | 0.3 ns | 0.069 / 0.038 / 0.076 ns; delay 4.43 / 4.99 / 3.85 ns | converter |
-| flash_hold (own row) | 0 moves | 0 / 0 / 0; 1 at ss_cold_low_rc before valid (doc/failures.rst 7.3) | converter |
+| flash_hold (own row) | 0 moves | 0 / 0 / 0; 1 at ss_cold_low_rc before valid, by make converter-low-rc on 2026-12-25 (runs/crossings.md section 3, doc/failures.rst 7.3) | converter |
 | flash_low, flash_high (own rows) | code 0, code 3 | met at every corner and sample | converter |
 | overrange_low, overrange_high (own rows) | code 0, code 255 | met at every corner and sample | converter |
 | overrange_recovery (own row) | at least 50 mV | 278 / 90 / 169 mV | overrange |

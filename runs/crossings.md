@@ -138,10 +138,11 @@ codes equal those of the run on a7995eb, but the aperture ramps still fall insid
 (the first valid code 6 LSB off), model_rms_lsb 4.33 LSB, flash_moves 0, flash codes 0 to 3,
 over-range codes 255 and 0, power_mw 2.24 mW.
 
-The bench then took its aperture ramps and the two samples beyond full scale after the sine,
-which now runs 14 whole periods from the same start (doc/failures.rst 8.2). On the design of
-09dd0fe, with `make converter-low-rc` on 2026-12-25 and the bench of commit 6492c09, the record took 3,884.5 CPU-s and the whole run 4,571 CPU-s (72.7 minutes). It trimmed
-to code 1 and valid rose 37.26 periods after pd fell.
+The bench then took its aperture ramps and the two samples beyond full scale after the sine, which
+now runs 14 whole periods from the same start (doc/failures.rst 8.2). On the design of 09dd0fe,
+with `make converter-low-rc` on 2026-12-25 and the bench of commit 6492c09, the record took 3,884.5
+CPU-s and the whole run 4,571 CPU-s in 72.7 minutes of wall time. It trimmed to code 1 and valid
+rose 37.26 periods after pd fell.
 
 | Figure | Value | Limit of the row at the main corners |
 |---|---|---|
